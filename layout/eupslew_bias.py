@@ -1,0 +1,261 @@
+# ==============================================================================
+# eupslew_bias.py  layout of the OTA bias generator
+# ==============================================================================
+
+import sys
+
+sys.path.insert(0, "layout")
+
+import klayout.db as db
+
+import kit
+
+SCHEMATIC = "cells/eupslew_bias.spice"
+CELL      = "eupslew_bias"
+
+GAP       = 0.5     # active to active between devices in a row
+WIRE      = 0.2     # signal wires on Metal1 and Metal2
+RAIL      = 0.4     # vdd and vss rails
+BAR       = 0.3     # poly bar that joins gates
+
+devices = kit.read_devices(SCHEMATIC, CELL)
+drawing = kit.Drawing(CELL)
+
+# ------------------------------------------------------------------------------
+# Geometry helpers
+# ------------------------------------------------------------------------------
+
+def boxes(cell, layer):
+    """Drawn boxes of one layer in a PCell, once each, sorted by x."""
+    index = drawing.layer(layer)
+    found = set()
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if not shape.is_text():
+            box = shape.dbbox().transformed(shapes.dtrans())
+            found.add((box.left, box.bottom, box.right, box.top))
+        shapes.next()
+    return [db.DBox(*corners) for corners in sorted(found)]
+
+
+def outline(cell, layer):
+    total = db.DBox()
+    for box in boxes(cell, layer):
+        total += box
+    return total
+
+
+class Placed:
+    """A PCell placed with its active's lower left corner at (x, y)."""
+
+    def __init__(self, cell, x, y):
+        active = outline(cell, "Activ")
+        shift = db.DVector(x - active.left, y - active.bottom)
+        drawing.place(cell, shift.x, shift.y)
+        self.active = active.moved(shift)
+        self.extent = cell.dbbox().moved(shift)
+        self.strips = [box.moved(shift) for box in boxes(cell, "Metal1")]
+        self.gates  = [box.moved(shift) for box in boxes(cell, "GatPoly")]
+
+    def strip_x(self, index):
+        return self.strips[index].center().x
+
+
+def row(cells, x, y):
+    placed = []
+    for cell in cells:
+        placed.append(Placed(cell, x, y))
+        x = placed[-1].active.right + GAP
+    return placed
+
+
+def vertical(layer, x, y1, y2, width=WIRE):
+    drawing.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def horizontal(layer, y, x1, x2, width=WIRE):
+    drawing.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def track(layer, y, *xs):
+    """A horizontal wire through the wire ends at xs."""
+    horizontal(layer, y, min(xs) - WIRE / 2, max(xs) + WIRE / 2)
+
+
+def extend(strip, y):
+    """Run a source or drain strip on Metal1 up or down to y."""
+    drawing.box("Metal1", strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
+
+
+# via_stack takes integer counts, which Drawing.pcell would pass as strings and
+# break the PCell, so its variants are made here.
+via_cells = {}
+
+def via(bottom, top, x, y):
+    if (bottom, top) not in via_cells:
+        via_cells[bottom, top] = drawing.layout.create_cell(
+            "via_stack", "SG13_dev",
+            {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
+    drawing.place(via_cells[bottom, top], x, y)
+
+
+def mos(device):
+    kind = "pmos" if "pmos" in device.model else "nmos"
+    return drawing.pcell(kind, w=device.params["w"], l=device.params["l"],
+                         ng=device.params.get("ng", "1"))
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+mb1, mb2, mb4 = devices["xmb1"], devices["xmb2"], devices["xmb4"]
+unit_w = mb1.um("w") / mb1.fingers
+for finger in (mb2, mb4):
+    assert abs(finger.um("w") - unit_w) < 1e-6 and finger.um("l") == mb1.um("l"), \
+        f"{finger.name} is not a unit finger of xmb1"
+
+dummy = drawing.pcell("nmos", w=f"{unit_w:g}u", l=mb1.params["l"], ng="1")
+rbn   = devices["xrbn"]
+
+# ------------------------------------------------------------------------------
+# NMOS row: mirror between end dummies, then the vcn diode
+# ------------------------------------------------------------------------------
+
+left_dummy, sink2, reference, sink4, right_dummy, diode3 = row(
+    [dummy, mos(mb2), mos(mb1), mos(mb4), dummy, mos(devices["xmn3"])], 0.0, 0.0)
+mirror = [sink2, reference, sink4]
+vss_y  = -1.0
+
+# Sources on the vss rail
+for device in mirror + [diode3]:
+    for strip in device.strips[::2]:
+        extend(strip, vss_y)
+
+# Dummies have every terminal on vss, so LVS drops them.
+for device in (left_dummy, right_dummy):
+    for strip in device.strips:
+        extend(strip, vss_y)
+    gate = device.gates[0]
+    contact_y = vss_y + RAIL / 2 + 0.3
+    drawing.box("GatPoly", gate.left, contact_y - 0.15, gate.right, gate.bottom)
+    via("GatPoly", "Metal1", gate.center().x, contact_y)
+    vertical("Metal1", gate.center().x, vss_y, contact_y)
+
+# Mirror gates on one bar, contacted over the MB1 drain
+bar_y = max(gate.top for device in mirror for gate in device.gates)
+drawing.box("GatPoly", sink2.gates[0].left, bar_y - 0.1, sink4.gates[-1].right, bar_y + BAR)
+iref_x, iref_y = reference.strip_x(1), bar_y + BAR / 2
+extend(reference.strips[1], iref_y)
+via("GatPoly", "Metal2", iref_x, iref_y)
+
+# MN3 gate contact over its drain
+drain3 = diode3.strips[1]
+gate3  = diode3.gates[0]
+contact3_y = gate3.top + 0.3
+drawing.box("GatPoly", gate3.right - 0.4, gate3.top - 0.1, drain3.center().x + 0.15,
+            contact3_y + 0.15)
+via("GatPoly", "Metal1", drain3.center().x, contact3_y)
+
+# ------------------------------------------------------------------------------
+# PMOS row in one n-well: the MP2 and MP3 pair, then M11B and M11C
+# ------------------------------------------------------------------------------
+
+channel = bar_y + BAR
+vcp_y   = channel + 0.45
+vrep_y  = channel + 0.45
+vcn_y   = channel + 1.1
+pmos_y  = channel + 2.3
+
+mp2, mp3, m11b, m11c = row([mos(devices[name]) for name in ("xmp2", "xmp3", "xm11b", "xm11c")],
+                           1.0, pmos_y)
+pmos_row = [mp2, mp3, m11b, m11c]
+vdd_y    = max(device.active.top for device in pmos_row) + 0.6 + RAIL / 2
+
+# Gate bars, each contacted under the diode drain that sets it
+gate_bar_y = pmos_y - 0.18 - BAR
+for first, last, drain in ((mp2, mp3, mp2.strips[1]), (m11b, m11c, m11c.strips[1])):
+    right = max(last.gates[-1].right, drain.right + 0.07)
+    drawing.box("GatPoly", first.gates[0].left, gate_bar_y, right, gate_bar_y + BAR + 0.05)
+    via("GatPoly", "Metal1", drain.center().x, gate_bar_y + BAR / 2)
+
+# Sources on the vdd rail, M11B drain into M11C source
+for device in (mp2, mp3, m11b):
+    extend(device.strips[0], vdd_y)
+n11_strip = m11b.strips[1]
+drawing.box("Metal1", n11_strip.left, m11c.active.bottom, m11c.strips[0].right,
+            m11c.active.top)
+
+# ------------------------------------------------------------------------------
+# Channel: vcp and vrep on Metal1, vcn on Metal2
+# ------------------------------------------------------------------------------
+
+extend(sink2.strips[1], vcp_y)
+extend(mp2.strips[1], vcp_y)
+track("Metal1", vcp_y, sink2.strip_x(1), mp2.strip_x(1))
+
+extend(sink4.strips[1], vrep_y)
+extend(m11c.strips[1], vrep_y)
+track("Metal1", vrep_y, sink4.strip_x(1), m11c.strip_x(1))
+
+extend(mp3.strips[1], vcn_y)
+extend(drain3, vcn_y)
+via("Metal1", "Metal2", mp3.strip_x(1), vcn_y)
+via("Metal1", "Metal2", drain3.center().x, vcn_y)
+track("Metal2", vcn_y, mp3.strip_x(1), drain3.center().x)
+
+# ------------------------------------------------------------------------------
+# Well, implant and ties
+# ------------------------------------------------------------------------------
+
+# One ntap above the pair keeps every PMOS within the 20 um of LU.a. The deck
+# grows nBuLay 1 um inside a wide well and joins the ntap's own to it, so the
+# ntap touches the well's top edge to keep that joined part 1 um wide (NBL.a).
+ntap = Placed(drawing.pcell("ntap1", w="1u", l="1u"),
+              (mp2.active.right + mp3.active.left) / 2 - 0.5, vdd_y - 0.5)
+well = ntap.extent
+for device in pmos_row:
+    well += device.extent
+drawing.box("NWell", well.left, well.bottom, well.right, well.top)
+horizontal("Metal1", vdd_y, well.left + 0.3, well.right - 0.3, RAIL)
+
+# The PCells' pSD shapes are closer than pSD.b allows, so one box joins them.
+drawing.box("pSD", mp2.active.left - 0.18, pmos_y - 0.3, m11c.active.right + 0.18,
+            min(device.active.top for device in pmos_row) + 0.3)
+
+ptap = drawing.pcell("ptap1")
+ties = [Placed(ptap, left_dummy.extent.left - 1.2, vss_y - 0.39),
+        Placed(ptap, diode3.extent.right + 0.42, vss_y - 0.39)]
+horizontal("Metal1", vss_y, ties[0].active.left, ties[1].active.right, RAIL)
+
+# ------------------------------------------------------------------------------
+# RBN under the rail, iref on Metal2 to its left end
+# ------------------------------------------------------------------------------
+
+# Turned to lie along the rail, with its first terminal on the left
+resistor = drawing.pcell("rhigh", w=rbn.params["w"], l=rbn.params["l"], b="0")
+span  = resistor.dbbox()
+turn  = db.DCplxTrans(1.0, 270, False, -span.bottom, vss_y - RAIL / 2 - 0.6 + span.left)
+drawing.place(resistor, turn.disp.x, turn.disp.y, rotation=270)
+iref_pad, vbn_pad = sorted((turn * box for box in boxes(resistor, "Metal1")),
+                           key=lambda box: box.left)
+
+via("Metal1", "Metal2", iref_pad.center().x, iref_pad.center().y)
+vertical("Metal2", iref_x, iref_pad.center().y - WIRE / 2, iref_y)
+track("Metal2", iref_pad.center().y, iref_pad.center().x, iref_x)
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+
+drawing.label("Metal1", well.left + 1.0, vdd_y, "vdd")
+drawing.label("Metal1", left_dummy.extent.left + 0.5, vss_y, "vss")
+drawing.label("Metal1", iref_pad.center().x, iref_pad.center().y, "iref")
+drawing.label("Metal1", vbn_pad.center().x, vbn_pad.center().y, "vbn")
+drawing.label("Metal2", (mp3.strip_x(1) + drain3.center().x) / 2, vcn_y, "vcn")
+drawing.label("Metal1", (sink2.strip_x(1) + mp2.strip_x(1)) / 2, vcp_y, "vcp")
+drawing.label("Metal1", (sink4.strip_x(1) + m11c.strip_x(1)) / 2, vrep_y, "vrep")
+drawing.label("Metal1", (n11_strip.right + m11c.strips[0].left) / 2,
+              m11c.active.center().y, "n11", port=False)
+
+drawing.write(gds)
