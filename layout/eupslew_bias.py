@@ -219,9 +219,11 @@ for device in pmos_row:
 drawing.box("NWell", well.left, well.bottom, well.right, well.top)
 horizontal("Metal1", vdd_y, well.left + 0.3, well.right - 0.3, RAIL)
 
-# The PCells' pSD shapes are closer than pSD.b allows, so one box joins them.
-drawing.box("pSD", mp2.active.left - 0.18, pmos_y - 0.3, m11c.active.right + 0.18,
-            min(device.active.top for device in pmos_row) + 0.3)
+# The PCells' pSD shapes are closer than pSD.b allows, so a box joins each pair
+# of neighbours up to the shorter one's top.
+for left, right in zip(pmos_row, pmos_row[1:]):
+    drawing.box("pSD", left.active.left - 0.18, pmos_y - 0.3, right.active.right + 0.18,
+                min(left.active.top, right.active.top) + 0.3)
 
 ptap = drawing.pcell("ptap1")
 ties = [Placed(ptap, left_dummy.extent.left - 1.2, vss_y - 0.39),
