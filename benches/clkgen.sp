@@ -37,8 +37,8 @@ cwire_int_b phi_int_b  0  20f
 .csparam low    = {0.1*vdd}
 .csparam period = {1/fclk}
 
-* The operating point of the two long delay chains fails at ss_cold unless
-* Newton starts near the reset state, so it is set here.
+* The operating point of the cross-coupled phases and their delay chains
+* fails at ss_cold unless Newton starts near the reset state, so it is set here.
 .nodeset v(phi_rst)={vdd} v(phi_int)=0
 .nodeset v(xclkgen.rst_delayed)={vdd} v(xclkgen.int_delayed)=0
 

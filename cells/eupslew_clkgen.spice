@@ -30,14 +30,6 @@ xdelay_int8   int_delay8  int_delay7             vdd vss sg13g2_dlygate4sd3_1
 xdelay_int9   int_delayed int_delay8             vdd vss sg13g2_dlygate4sd3_1
 
 * phi_rst to phi_int delay
-xdelay_rst1   rst_delay1  phi_rst                vdd vss sg13g2_dlygate4sd3_1  $ mirror of the phi_int chain, counted from the phi_rst pin
-xdelay_rst2   rst_delay2  rst_delay1             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst3   rst_delay3  rst_delay2             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst4   rst_delay4  rst_delay3             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst5   rst_delay5  rst_delay4             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst6   rst_delay6  rst_delay5             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst7   rst_delay7  rst_delay6             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst8   rst_delay8  rst_delay7             vdd vss sg13g2_dlygate4sd3_1
-xdelay_rst9   rst_delayed rst_delay8             vdd vss sg13g2_dlygate4sd3_1
+xdelay_rst    rst_delayed phi_rst                vdd vss sg13g2_dlygate4sd3_1  $ one cell keeps the phases apart, and each cell costs about 24 nA at ff_hot
 
 .ends eupslew_clkgen
