@@ -41,6 +41,19 @@ xcsa    vdd 0 iref vcm in out clk rst_n phi_int eupslew_csa
 cload   out     0       {cload}
 cadc    phi_int 0       100f
 
+* ------------------------------------------------------------------------------
+* Output range fixture
+* ------------------------------------------------------------------------------
+* A copy of the OTA and its bias on their own supply, with the output swept
+* from the supply to ground after the initial reset. Its current gives the
+* output conductance at every level.
+vsup_range  vdd_range   0  {vdd}
+iiref_range vdd_range   iref_range  1u
+vcm_range   cm_range    0  {vcm}
+xbias_range vdd_range 0 iref_range vbn_range vcn_range vcp_range vrep_range  eupslew_bias
+xota_range  vdd_range 0 cm_range cm_range out_range vbn_range vcn_range vcp_range vrep_range  eupslew_ota
+vout_range  out_range   0  pwl(0 {vdd} 3u {vdd} 15u 0)
+
 .control
 * The supply ramps up from zero inside the initial reset rather than
 * starting from an operating point: under mismatch the solver can lose the
@@ -48,7 +61,7 @@ cadc    phi_int 0       100f
 * reset switch.
 tran 1n 15u 0 2n uic
 let phi_rst = v(xcsa.phi_rst)
-write step.raw v(out) v(phi_int) phi_rst v(exc) v(vdd) i(vsup)
+write step.raw v(out) v(phi_int) phi_rst v(exc) v(vdd) i(vsup) v(out_range) i(vout_range)
 .endc
 
 .end

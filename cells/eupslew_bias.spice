@@ -20,7 +20,7 @@ xmp2  vcp  vcp  vdd  vdd sg13_lv_pmos w=0.5u l=4u  ng=1 ad=0.17p  as=0.17p  pd=1
 * NMOS cascode bias
 * ------------------------------------------------------------------------------
 xmp3  vcn  vcp  vdd  vdd sg13_lv_pmos w=0.5u l=4u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ copy of MP2, 0.5 uA
-xmn3  vcn  vcn  vss  vss sg13_lv_nmos w=0.3u l=6u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ narrow diode leaves M9 and M10 about 0.1 V of VDS
+xmn3  vcn  vcn  vss  vss sg13_lv_nmos w=0.3u l=5u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ leaves M10 0.13 to 0.18 V of VDS, which puts the output floor under 0.3 V at ff_hot
 
 * ------------------------------------------------------------------------------
 * Mirror replica

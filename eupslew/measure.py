@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.py  step and start-up figures from ngspice raw files
+# measure.py  step, start-up and output range figures from raw files
 # ==============================================================================
 
 import re
@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 USAGE = ("usage: python3 -m eupslew.measure step STEP.raw"
-         " | startup RAMP.raw REFERENCE.raw")
+         " | startup RAMP.raw REFERENCE.raw | range RANGE.raw")
 
 # ------------------------------------------------------------------------------
 # Measurement rules
@@ -28,6 +28,11 @@ HYSTERESIS     = 0.10
 MIN_SUPPLY     = 0.1
 MIN_EXCITATION = 10e-3
 MIN_CUT_RESET  = 0.9
+
+# Output range fixture of the step bench
+RANGE_GRID     = 1e-3
+RANGE_SPAN     = 10e-3     # half-width of the output conductance difference
+RANGE_DROP     = 0.5       # open-loop gain against its peak at the ends of the range
 
 
 class MeasureError(Exception):
@@ -81,8 +86,8 @@ class Plot:
                            f"'{self.plotname}' (it holds {', '.join(self.names)})")
 
 
-def read_raw(path):
-    """Last transient plot of an ngspice raw file, binary or ASCII."""
+def read_raw(path, analysis="transient"):
+    """Last plot of an analysis (transient, or dc) of an ngspice raw file, binary or ASCII."""
     source = str(path)
     try:
         with open(source, "rb") as stream:
@@ -91,11 +96,12 @@ def read_raw(path):
         raise MeasureError(f"{source}: cannot read the file ({error.strerror})") from None
 
     plots = parse_raw(content, source)
-    transient = [plot for plot in plots if plot.plotname.lower().startswith("transient")]
-    if not transient:
+    prefix = {"transient": "transient", "dc": "dc transfer"}[analysis]
+    chosen = [plot for plot in plots if plot.plotname.lower().startswith(prefix)]
+    if not chosen:
         found = ", ".join(f"'{plot.plotname}'" for plot in plots)
-        raise MeasureError(f"{source}: no transient plot in the file (found {found})")
-    return transient[-1]
+        raise MeasureError(f"{source}: no {analysis} plot in the file (found {found})")
+    return chosen[-1]
 
 
 def parse_raw(content, source="raw file"):
@@ -435,6 +441,44 @@ def find_cycles(edges):
 
 
 # ------------------------------------------------------------------------------
+# Output range
+# ------------------------------------------------------------------------------
+
+def output_range(plot):
+    """Floor and ceiling of the OTA output, in V.
+
+    The step bench sweeps the output of an open-loop OTA copy from the supply
+    to ground. The range ends where the output conductance reaches 1 / RANGE_DROP
+    times its least value, so that the open-loop gain has fallen to RANGE_DROP of
+    its peak (the transconductance moves by a few percent at most over the range).
+    """
+    what = "output range fixture"
+    level = plot.vector("v(out_range)")
+    current = plot.vector("i(vout_range)")
+
+    level, first = np.unique(level, return_index=True)
+    if level.size < 100 or level[-1] - level[0] < 0.5:
+        raise MeasureError(f"{what}: v(out_range) does not sweep the output range")
+    grid = np.arange(level[0] + RANGE_SPAN, level[-1] - RANGE_SPAN, RANGE_GRID)
+    current = np.interp(grid, level, current[first])
+
+    span = int(round(RANGE_SPAN / RANGE_GRID))
+    grid = grid[span:-span]
+    conductance = np.abs(current[2 * span:] - current[:-2 * span]) / (2 * RANGE_SPAN)
+    if not np.all(conductance > 0):
+        raise MeasureError(f"{what}: the output conductance reads zero")
+
+    least = int(np.argmin(conductance))
+    limit = conductance[least] / RANGE_DROP
+    low = np.flatnonzero((grid < grid[least]) & (conductance > limit))
+    high = np.flatnonzero((grid > grid[least]) & (conductance > limit))
+    if not low.size or not high.size:
+        raise MeasureError(f"{what}: the output conductance stays below {1 / RANGE_DROP:g} "
+                           f"times its least value at one end of the sweep")
+    return float(grid[low[-1]]), float(grid[high[0]])
+
+
+# ------------------------------------------------------------------------------
 # Step figures
 # ------------------------------------------------------------------------------
 
@@ -458,7 +502,7 @@ def measuring(plot):
 
 
 def step_figures(plot):
-    """Figures of the step bench as a dict of name to value (step_mv holds one value a cycle)."""
+    """Figures of the step bench as a dict of name to value (step_mv and out_low_v hold one value a cycle)."""
     with measuring(plot):
         return measure_step(plot)
 
@@ -492,6 +536,7 @@ def measure_step(plot):
                                 "initial reset")
 
     steps, settles, falls, rises, errors, gaps, margins = [], [], [], [], [], [], []
+    lows, peaks, overshoots = [], [], []
     for cycle in cycles:
         what = f"integrate phase at {microseconds(cycle.int_rise)}"
 
@@ -502,6 +547,7 @@ def measure_step(plot):
             raise MeasureError(f"{what}: the output does not fall after the excitation "
                                f"(step {span * 1e3:.3f} mV)")
         steps.append(span)
+        lows.append(float(window(time, out, cycle.excitation, cycle.int_fall, what)[1].min()))
         settles.append(settle_time(time, out, cycle.excitation, cycle.int_fall, settled, what))
         fall_start = first_passage(time, out, before - FALL_START * span, cycle.excitation,
                                    cycle.int_fall, -1, what)
@@ -524,12 +570,17 @@ def measure_step(plot):
 
         reset_level = window_mean(time, out, cycle.rst_end - RESET_WINDOW, cycle.rst_end, what)
         errors.append(abs(reset_level - initial_level))
+        peak = float(window(time, out, cycle.rst_rise, cycle.rst_end, what)[1].max())
+        peaks.append(peak)
+        overshoots.append(peak - reset_level)
 
         # Timing
         gaps.append(cycle.rst_rise - cycle.int_fall)
         if cycle.rst_fall_before is None:
             raise MeasureError(f"{what}: no phi_rst falling edge precedes the excitation")
         margins.append(cycle.excitation - cycle.rst_fall_before)
+
+    floor, ceiling = output_range(plot)
 
     return {
         "step_mv":        [1e3 * span for span in steps],
@@ -540,6 +591,12 @@ def measure_step(plot):
         "gap_ns":         1e9 * min(gaps),
         "margin_ns":      1e9 * min(margins),
         "power_uw":       1e6 * supply_power(plot, edges.int_fall[-3:]),
+        "out_low_v":      lows,
+        "floor_v":        floor,
+        "floor_margin_mv": 1e3 * (min(lows) - floor),
+        "overshoot_mv":   1e3 * max(overshoots),
+        "ceiling_v":      ceiling,
+        "headroom_mv":    1e3 * (ceiling - max(peaks)),
     }
 
 
@@ -597,6 +654,11 @@ def main(argv=None):
             for name, value in step_figures(read_raw(args[1])).items():
                 values = value if isinstance(value, list) else [value]
                 lines.extend(format_figure(name, single) for single in values)
+        elif len(args) == 2 and args[0] == "range":
+            plot = read_raw(args[1], "dc")
+            with measuring(plot):
+                floor, ceiling = output_range(plot)
+            lines = [format_figure("floor_v", floor), format_figure("ceiling_v", ceiling)]
         elif len(args) == 3 and args[0] == "startup":
             error = startup_figure(read_raw(args[1]), read_raw(args[2]))
             lines = [format_figure("first_step_error_mv", error)]

@@ -32,6 +32,14 @@ BASE_STEP      = 5e-9
 FINE_STEP      = 0.1e-9
 SETTLE_BAND    = 1e-3
 
+# Output range fixture
+RANGE_FLOOR    = 0.25
+RANGE_CEILING  = 0.90
+RANGE_EDGE     = 20e-3
+RANGE_G0       = 0.3e-6
+OVERSHOOT_AT   = 400e-9    # after phi_rst rises
+OVERSHOOT_SPAN = 100e-9
+
 
 @dataclass
 class Cycle:
@@ -43,6 +51,7 @@ class Cycle:
     jump: float = 0.25
     jump_tau: float = 8e-9
     reset_error: float = 0.0
+    overshoot: float = 0.0
 
     def settle(self):
         """Analytic time from the excitation edge to the last exit from the 1 mV band.
@@ -102,9 +111,19 @@ def grid(events, stop):
 # Step bench
 # ------------------------------------------------------------------------------
 
+def range_fixture(level, floor=RANGE_FLOOR, ceiling=RANGE_CEILING, edge=RANGE_EDGE):
+    """Output current of the fixture OTA at output level.
+
+    The output conductance is RANGE_G0 in mid range and doubles at the floor and
+    at the ceiling.
+    """
+    return RANGE_G0 * (level - edge * np.exp((floor - level) / edge)
+                       + edge * np.exp((level - ceiling) / edge))
+
+
 def step_bench(cycles=None, tail=20e-9, initial=INITIAL_RESET, supply_ramp=0.0,
                stuck=False, offset=0.0, current=SUPPLY_CURRENT, pulse_current=0.0,
-               base_step=None):
+               base_step=None, sweep=(VDD, 0.0), **fixture):
     """Vectors of the step bench, named as ngspice saves them, and the edge times used."""
     cycles = [Cycle() for _ in range(3)] if cycles is None else list(cycles)
     clock_falls, clock_rises = timeline(len(cycles), initial)
@@ -158,6 +177,7 @@ def step_bench(cycles=None, tail=20e-9, initial=INITIAL_RESET, supply_ramp=0.0,
         since = np.maximum(moments - t_rst, 0.0)
         rise = (low + cycle.jump * transition * (1 - np.exp(-since / cycle.jump_tau))
                 + slew(since, (1 - cycle.jump) * transition, cycle.rise_slope, cycle.rise_tau))
+        rise += cycle.overshoot * np.exp(-((since - OVERSHOOT_AT) / OVERSHOOT_SPAN) ** 2)
         out[moments >= t_rst] = rise[moments >= t_rst]
         level = high
     if stuck:
@@ -171,14 +191,21 @@ def step_bench(cycles=None, tail=20e-9, initial=INITIAL_RESET, supply_ramp=0.0,
                    + [(t, t + 300e-9) for t in rst_rises])
         drawn += pulses(moments, windows, pulse_current, 1e-9)
 
+    # Output range fixture, swept from the end of the initial reset
+    fraction = np.clip((moments - initial) / (stop - initial), 0.0, 1.0)
+    swept = sweep[0] + (sweep[1] - sweep[0]) * fraction
+    rest = range_fixture(swept, **fixture)
+
     vectors = {
-        "time":       moments,
-        "v(out)":     out,
-        "v(phi_int)": phi_int,
-        "v(phi_rst)": phi_rst,
-        "v(exc)":     excitation,
-        "v(vdd)":     supply,
-        "i(vsup)":    -drawn,
+        "time":         moments,
+        "v(out)":       out,
+        "v(phi_int)":   phi_int,
+        "v(phi_rst)":   phi_rst,
+        "v(exc)":       excitation,
+        "v(vdd)":       supply,
+        "i(vsup)":      -drawn,
+        "v(out_range)":  swept,
+        "i(vout_range)": rest,
     }
     edges = {"int_falls": int_falls, "rst_rises": rst_rises, "exc_rises": exc_rises,
              "rst_falls": rst_falls, "stop": stop}

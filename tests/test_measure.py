@@ -10,11 +10,14 @@ import pytest
 from conftest import figures, run_measure
 from eupslew.measure import (MeasureError, RISE_BLANKING, peak_slope, read_raw,
                              startup_figure, step_figures, window_mean)
-from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RST_FALL_DELAY, SUPPLY_CURRENT, VDD,
-                       Cycle, step_bench, write_raw)
+from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RANGE_CEILING, RANGE_FLOOR,
+                       RST_FALL_DELAY, SUPPLY_CURRENT, V_RESET, VDD, Cycle, plot_bytes,
+                       range_fixture, step_bench, write_raw)
 
 STEP_NAMES = ["step_mv", "step_mv", "step_mv", "settle_ns", "slope_fall_vus",
-              "slope_rise_vus", "reset_error_mv", "gap_ns", "margin_ns", "power_uw"]
+              "slope_rise_vus", "reset_error_mv", "gap_ns", "margin_ns", "power_uw",
+              "out_low_v", "out_low_v", "out_low_v", "floor_v", "floor_margin_mv",
+              "overshoot_mv", "ceiling_v", "headroom_mv"]
 
 
 def measure(tmp_path, cycles=None, binary=True, **options):
@@ -161,6 +164,93 @@ def test_run_stopping_early_in_the_last_reset_phase_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Output range, lowest output and overshoot
+# ------------------------------------------------------------------------------
+
+def test_lowest_output_of_each_phase(tmp_path):
+    steps = [0.38, 0.40, 0.42]
+    result = measure(tmp_path, [Cycle(step=step) for step in steps])
+    assert result["out_low_v"] == pytest.approx([V_RESET - step for step in steps], abs=1e-4)
+    assert result["floor_margin_mv"] == pytest.approx(
+        1e3 * (V_RESET - 0.42 - RANGE_FLOOR), abs=1.5)
+
+
+@pytest.mark.parametrize("floor, ceiling", [(0.25, 0.90), (0.32, 0.80), (0.20, 0.95)])
+def test_known_floor_and_ceiling(tmp_path, floor, ceiling):
+    result = measure(tmp_path, floor=floor, ceiling=ceiling)
+    assert result["floor_v"] == pytest.approx(floor, abs=2e-3)
+    assert result["ceiling_v"] == pytest.approx(ceiling, abs=2e-3)
+
+
+def test_output_below_the_floor_reads_negative(tmp_path):
+    result = measure(tmp_path, floor=0.36)
+    assert result["floor_margin_mv"] == pytest.approx(1e3 * (V_RESET - 0.40 - 0.36), abs=1.5)
+    assert result["floor_margin_mv"] < 0
+
+
+@pytest.mark.parametrize("worst_at", [0, 1, 2])
+def test_worst_overshoot_is_reported(tmp_path, worst_at):
+    cycles = [Cycle(overshoot=0.06 if index == worst_at else 0.02) for index in range(3)]
+    result = measure(tmp_path, cycles)
+    assert result["overshoot_mv"] == pytest.approx(60.0, abs=0.1)
+    assert result["headroom_mv"] == pytest.approx(
+        1e3 * (RANGE_CEILING - V_RESET - 0.06), abs=2.0)
+
+
+def test_overshoot_counts_from_the_settled_reset_level(tmp_path):
+    result = measure(tmp_path, three(overshoot=0.05, reset_error=2e-3))
+    assert result["overshoot_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_recovery_without_overshoot_reads_near_zero(tmp_path):
+    assert measure(tmp_path)["overshoot_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_missing_range_fixture_fails(tmp_path):
+    vectors, _ = step_bench()
+    del vectors["i(vout_range)"]
+    with pytest.raises(MeasureError, match=r"vout_range"):
+        step_figures(read_raw(write_raw(tmp_path / "step.raw", vectors)))
+
+
+def range_raw(path, floor=RANGE_FLOOR, ceiling=RANGE_CEILING):
+    """A DC raw file of the range bench with a known floor and ceiling."""
+    level = np.arange(0.02, VDD - 0.02, 0.5e-3)
+    vectors = {"v(v-sweep)": level, "v(out_range)": level,
+               "i(vout_range)": range_fixture(level, floor, ceiling)}
+    path.write_bytes(plot_bytes(vectors, plotname="DC transfer characteristic"))
+    return path
+
+
+@pytest.mark.parametrize("floor, ceiling", [(0.25, 0.90), (0.30, 0.75)])
+def test_cli_range_prints_floor_and_ceiling(tmp_path, floor, ceiling):
+    run = run_measure("range", range_raw(tmp_path / "range.raw", floor, ceiling))
+    assert run.returncode == 0, run.stderr
+    printed = dict(figures(run.stdout))
+    assert list(printed) == ["floor_v", "ceiling_v"]
+    assert printed["floor_v"] == pytest.approx(floor, abs=2e-3)
+    assert printed["ceiling_v"] == pytest.approx(ceiling, abs=2e-3)
+
+
+def test_cli_range_needs_a_dc_plot(tmp_path):
+    vectors, _ = step_bench()
+    run = run_measure("range", write_raw(tmp_path / "step.raw", vectors))
+    assert run.returncode == 1
+    assert "no dc plot" in run.stderr
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("sweep, message", [
+    ((0.6, 0.6), "does not sweep"),
+    ((VDD, 0.30), "stays below"),
+    ((0.60, 0.0), "stays below"),
+])
+def test_range_sweep_that_misses_an_end_fails(tmp_path, sweep, message):
+    with pytest.raises(MeasureError, match=message):
+        measure(tmp_path, sweep=sweep)
+
+
+# ------------------------------------------------------------------------------
 # Supply power
 # ------------------------------------------------------------------------------
 
@@ -284,7 +374,7 @@ def test_cli_step_prints_every_figure(tmp_path):
 
     expected = step_figures(read_raw(path))
     for name, value in printed:
-        reference = expected[name][0] if name == "step_mv" else expected[name]
+        reference = expected[name][0] if name in ("step_mv", "out_low_v") else expected[name]
         assert value == pytest.approx(reference, rel=1e-6, abs=1e-9)
 
 
