@@ -8,7 +8,8 @@ eupslew design notes
 
 Each note gives a failure met while the blocks were built, its cause and the
 fix that is now in the design. Figures are from ngspice 45 with the SG13G2
-models, on the schematic.
+models, on the schematic up to note 9 and on the extracted OTA and bias
+generator from note 14 on, unless a note says otherwise.
 
 1 Wide single fingers are modelled wrongly
 ==========================================
@@ -101,3 +102,98 @@ slow corner. The bench now sets ``.nodeset`` hints on both phases and both
 chain ends at the reset state that rst_n forces. With the hints removed the
 run at ss_cold still stops the same way (``signoff sim signoff/eupslew.toml
 clkgen --corner ss_cold`` on 2026-12-24); with them the five corners run.
+
+9 Clock generator current high at ff_hot
+========================================
+
+The clock generator bench gave 0.56 uA of supply current at ff_hot against
+its budget of 0.4 uA, and 0.30 uA at ff_cold (``signoff sim
+signoff/eupslew.toml clkgen`` at each corner). The difference is leakage of
+the 18 sg13g2_dlygate4sd3_1 cells in the two delay chains. An operating
+point of one cell at ff, 1.32 V and 85 C draws 12 to 14 nA, against 0.7 nA
+at ff_cold. The shorter delay cells of the library leak less but give less
+delay for the current they draw, so the phi_int chain keeps its nine cells.
+Only the phi_int to phi_rst chain sets the ADC aperture gap. The phi_rst to
+phi_int chain has only to keep the phases apart, and it is now a single
+cell. The clock generator bench then gave 0.37 uA at ff_hot, about 24 nA
+for each removed cell with its switching included. phi_int now rises
+0.47 ns after phi_rst falls at ff_cold, the phases do not overlap at any
+corner, and the step bench still gives an adc_gap of 2.40 ns at ff_cold.
+
+10 Via stacks of the kit crashed in the layout scripts
+======================================================
+
+Both layout scripts stopped in the kit's via_stack PCell with "'>' not
+supported between 'str' and 'int'". The scripts pass PCell parameters as
+strings, which the transistor PCells need, but via_stack compares its via
+counts with numbers. ``kit.via_stack`` now passes the counts as integers,
+and both scripts use it.
+
+11 pSD gaps between PMOS PCells
+===============================
+
+Neighbouring PMOS PCells leave their pSD shapes 0.14 um apart, and the
+kit's DRC reported pSD.b (0.31 um) 13 times in the OTA. One pSD box now
+covers the whole PMOS band of the OTA. In the bias generator a single box up
+to the lowest PMOS top passed until the planted fault ``replica_like_m3b``
+drew M11C 10 um wide, which left a notch between M11B and M11C above the
+box. The boxes there now join each pair of neighbours up to the shorter
+one's top, and the patched copy is clean (``signoff run
+signoff/eupslew_bias.toml --only drc,lvs`` on the patched copy).
+
+12 Metal2 pads of Metal1 to Metal3 stacks too small
+===================================================
+
+Each Metal1 to Metal3 stack left a Metal2 landing of 0.058 um2 under the
+0.144 um2 of rule M2.d, six errors in the OTA. Such stacks now get a
+0.4 um by 0.4 um Metal2 pad, and the via on the drain of M6 moved 0.1 um
+down to keep the Metal2 space to the x1 track.
+
+13 Well tie of the bias generator
+=================================
+
+The first n-well tie of the bias generator sat in the corner of its well.
+The buried layer that the DRC deck derives 1 um inside a wide n-well merged
+with the tie's own and left a piece under 1 um wide (NBL.a), and the far
+end of the PMOS row was 21.8 um from the tie (LU.a). One tie against the
+top edge of the well, above the MP2 and MP3 pair, passes both rules.
+
+14 Reset recovery above the output range at 1.08 V
+==================================================
+
+The recovery overshoots the settled reset level by 46 to 97 mV over the
+corners and crossings (``make crossings``). The step bench now sweeps an
+open-loop copy of the OTA and prints the ceiling of the output range, where
+the open-loop gain has fallen to half its peak. At 1.2 V the ceiling is
+0.90 V, 74 mV above the recovery peak at tt, but at 1.08 V and 85 C it lies
+at the 0.75 V reset level itself (0.749 V at ss_hot, 0.760 V at the crossing
+ff_hot_lv_cmin), so the peak passes it by 35 to 50 mV and is compressed.
+The recovery still settles within 200 ns of the reset edge, and the reset
+error stays under 2 uV. Two checks located the cause. A reset switch of
+twice the width moved the overshoot at tt from 74 mV to 72 mV on the
+schematic, so the switch pole is not the cause, and the peak comes 150 ns
+after the reset edge, when the boosted mirror releases. Raising the ceiling
+means moving the folding nodes closer to vdd. MP2 and MP3 at 1 um and 2 um
+width did so by 40 to 50 mV, but the sunk current at 94 mV fell to 24.9 uA
+and 13.6 uA at ss_cold against 30 uA (DC sweeps of the OTA and bias
+outside the project's benches, schematic), because M3A then runs out of
+VSD under the boosted current. The bias stays as it was. The overshoot is
+held by the row ``reset_overshoot`` and the ceiling is printed as
+``ceiling_v`` and ``headroom_mv``.
+
+15 Output floor at fast, hot corners with the small MIM
+=======================================================
+
+At the crossing ff_hot_cmin_rhigh (ff, 1.32 V, 85 C, small MIM) the
+integrate phase reached 0.3075 V, 3.5 mV below the output floor of 0.311 V
+where the OTA's open-loop gain is half its peak (first run of ``make
+crossings``). The floor at hot corners is set by the NMOS cascode M8, whose
+source z2 sat 0.20 V above ground where M10 needs about 0.12 V. DC sweeps of
+the output range fixture with MN3 at 3, 4, 5, 6 and 8 um length gave ff_hot
+floors of 0.324, 0.289, 0.294, 0.310 and 0.345 V. The shorter diodes lowered
+vcn so far at ff_cold that M10 left saturation there (floor 0.347 V at
+3 um). MN3 is now 5 um long, which lowers the floor by 10 to 17 mV at every
+corner with the least output conductance unchanged. The crossing then keeps
+11.6 mV of margin. The row ``output_floor`` on the range bench holds the
+floor below 0.30 V at every locked corner, since no locked corner combines
+fast hot transistors with the small MIM.

@@ -16,9 +16,10 @@ gave the cases S1 to S4. The findings D1 and D2 came up while the first
 transistor-level design was built and simulated. No limit of the
 specification was eased for any of them.
 
-Status is one of: covered (a test or row exists and passes on the schematic),
-open (the test exists and the item stays in ``signoff/pending``), or not built
-(the part that the test needs does not exist yet).
+Status is one of: covered (a test or row exists and passes on the schematic
+or the extracted layout), open (the test exists and the item stays in
+``signoff/pending``), or not built (the part that the test needs does not
+exist yet).
 
 2 Findings of the plan review
 =============================
@@ -123,9 +124,9 @@ or run that now covers it.
        between inn and out adds to Cf.
      - Cf drawn to 1.00 pF at typical including its perimeter; inn to out
        coupling under 10 fF.
-     - Rows ``step`` and ``step_typical`` on the schematic; the extracted
-       coupling waits for the layout.
-     - open
+     - Rows ``step`` and ``step_typical``; row ``inn_out_coupling`` of the
+       drawn OTA (0 fF extracted).
+     - covered
 
 3 Cases of the second reading
 =============================
@@ -213,4 +214,80 @@ Each is also described with its cause in the design notes.
      - The transient benches ramp the supply from zero in the initial reset
        instead of starting from an operating point.
      - Row ``iq_mismatch`` with 20 samples at every corner.
+     - covered
+
+5 Findings on the first cut and the drawn core
+==============================================
+
+The step waveforms of the first cut were read at four corners (L1 to L3),
+and the plan for the drawn core, the model and the logic was reviewed
+(P1 to P5). The table lists the cases that the drawn core covers. P2 to P4
+belong to the model and the clock generator's logic, which are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - serious
+     - The reset recovery overshoots the settled reset level by 55 to
+       75 mV at every corner. At 1.08 V the output stage has little room
+       above the reset level, so the peak can clip.
+     - Overshoot printed and budgeted at 100 mV, a quarter of the step.
+       The range fixture shows the ceiling at the reset level at 1.08 V and
+       85 C, so the peak is compressed there and the recovery still
+       settles. The ceiling cannot rise without losing the boost (design
+       note 14).
+     - Row ``reset_overshoot`` at the five corners; ``ceiling_v`` and
+       ``headroom_mv`` printed; crossings table.
+     - covered
+   * - L2
+     - serious
+     - With the small MIM at ss_cold the integrate phase ends at 0.307 V,
+       near the floor of the wide-swing output stage. At the crossing of
+       fast hot transistors with the small MIM it ended 3.5 mV below the
+       floor.
+     - The step bench prints the lowest output of each integrate phase and
+       the floor, where the open-loop gain has halved. MN3 shortened from
+       6 um to 5 um, which lowers the floor by 10 to 17 mV (design note 15).
+     - Rows ``integrate_floor`` (step bench) and ``output_floor`` (range
+       bench) at the five corners; crossings table.
+     - covered
+   * - L3
+     - minor
+     - The clock generator draws 0.56 uA at ff_hot against its 0.4 uA
+       budget.
+     - The phi_rst to phi_int chain, which only keeps the phases apart, cut
+       to one delay cell (design note 9).
+     - Row ``clkgen_current``; rows ``adc_gap`` and ``clkgen_overlap``
+       unchanged.
+     - covered
+   * - P1
+     - blocking
+     - Once eupslew_bias is drawn every row simulates its extracted GDS, so
+       a fault that patches only the schematic either breaks the match of
+       schematic and layout or leaves the extraction unchanged.
+     - The layout scripts read w, l and ng from the cell's SPICE file, and
+       ``replica_like_m3b`` rebuilds the GDS (``build = "make gds"``). The
+       bias layout stays clean with the patched M11C (design note 11).
+     - Faults check of ``signoff/eupslew.toml``.
+     - covered
+   * - P5
+     - serious
+     - Extraction is capacitance only and mismatch is not positional, so a
+       broken centroid moves no figure. The boost bench probes xota.g3,
+       which an extracted netlist names only if the layout labels it.
+     - Own row for the extracted inn to out coupling, at most 10 fF. The
+       layout fault leaves out the tie row beside the input pair, which
+       fails LU.b. Every inner net of the OTA is labelled in its top cell.
+     - Row ``inn_out_coupling``; faults ``tie_row_removed`` (DRC) and
+       ``tie_row_removed_rules`` (row ``tie_distance`` of
+       ``layout/rules.py``) in ``signoff/eupslew_ota.toml``.
      - covered

@@ -88,16 +88,8 @@ def extend(strip, y):
     drawing.box("Metal1", strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
 
 
-# via_stack takes integer counts, which Drawing.pcell would pass as strings and
-# break the PCell, so its variants are made here.
-via_cells = {}
-
 def via(bottom, top, x, y):
-    if (bottom, top) not in via_cells:
-        via_cells[bottom, top] = drawing.layout.create_cell(
-            "via_stack", "SG13_dev",
-            {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
-    drawing.place(via_cells[bottom, top], x, y)
+    kit.via_stack(drawing, x, y, bottom, top)
 
 
 def mos(device):
