@@ -160,8 +160,9 @@ case below was checked against the design as built.
        is weak.
      - Step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and
        ss_cold as a recorded make target.
-     - ``make mismatch-step``.
-     - open
+     - ``make mismatch-step``, recorded in ``doc/results/mismatch_step.md``
+       on the extracted core (every sample met).
+     - covered
    * - S3
      - serious
      - Driving the excitation from phi_int returns it to zero on the edge at

@@ -38,7 +38,7 @@ The clock is 250 kHz with a 50% duty cycle. While clk is high the reset switch s
 
 ## Results
 
-The figures below are the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named. The OTA and the bias generator are drawn, and every bench simulates their extracted layouts (capacitance only), while the feedback block and the clock generator are simulated from their schematics with estimated wire loads. Every figure comes from the run `signoff run signoff/eupslew.toml` of 2026-12-24 on the tree of this landing (report in `build/signoff/eupslew/report.json`). signoff's own tables say "schematic" for these rows, because the clock generator and the switch are still schematics. The mismatch figures of the step bench come from `make mismatch-step` on the schematic of an earlier tree and are kept in `doc/results/mismatch_step.md`; that target has not been rerun on the drawn core.
+The figures below are the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named. The OTA and the bias generator are drawn, and every bench simulates their extracted layouts (capacitance only), while the feedback block and the clock generator are simulated from their schematics with estimated wire loads. Every figure comes from the run `signoff run signoff/eupslew.toml` of 2026-12-24 on the tree of this landing (report in `build/signoff/eupslew/report.json`). signoff's own tables say "schematic" for these rows, because the clock generator and the switch are still schematics. The mismatch figures of the step bench come from `make mismatch-step` on the same tree, with the extracted core, and are kept in `doc/results/mismatch_step.md`.
 
 | figure | limit | result | where | view |
 |---|---|---|---|---|
@@ -55,6 +55,8 @@ The figures below are the worst over the five corners of the specification (tt, 
 | output noise, 1 kHz to 10 MHz (.noise estimate) | at most 500 uV | 179 uV | ss_hot | extracted core |
 | quiescent current, nominal | for reference | 31.6 uA | tt | extracted core |
 | quiescent current under mismatch, 20 seeds | at most 83.3 uA, and twice the nominal | 41.7 uA (1.32 times nominal) | ff_hot | extracted core |
+| peak slopes under mismatch, 20 seeds | at least 2 V/us | 3.22 V/us fall, 3.51 V/us rise | ss_hot | extracted core |
+| settling under mismatch, 20 seeds | at most 1500 ns | 641 ns | ss_hot | extracted core |
 | charge-gain nonlinearity | at most 0.2% | not measured | | model not built |
 | model settling against transistors | within 15% | not measured | | model not built |
 
@@ -67,7 +69,7 @@ The stretch rows are printed and gate nothing: the peak slopes miss the 4 V/us s
 | output floor (open-loop gain halved) | at most 0.30 V | 0.294 V | ff_hot |
 | clock generator current | at most 0.4 uA | 0.370 uA | ff_hot |
 
-Every row not met or not built stands in `signoff/pending` with its reason. Each block's shortest bench and the step bench were also run once at the crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V with the MIM at both ends, and the passives against the transistors). Their table is in `doc/results/crossings.md`, made by `make crossings`.
+Every row not met or not built stands in `signoff/pending` with its reason. Each block's shortest bench and the step bench were also run once at the crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V with the MIM at both ends, and the passives against the transistors). Their table is in `doc/results/crossings.md`, made by `make crossings`. Every binding row holds there but the two that apply at tt alone (power and the typical step), and the slowest settling is 463 ns (fast and hot at 1.08 V with the small MIM), under the 551 ns of ss_hot. The first crossing run found the integrate phase 3.5 mV below the output floor with fast hot transistors and the small MIM, which was mended in the bias generator (design notes, section 15) and is held since by the row on the output floor. At 1.08 V and 85 C the reset recovery peaks 35 to 50 mV above the ceiling of the output range and is compressed there, while it still settles within 200 ns (design notes, section 14).
 
 ## Layout
 
