@@ -44,14 +44,9 @@ cadc    phi_int 0       100f
 * ------------------------------------------------------------------------------
 * Output range fixture
 * ------------------------------------------------------------------------------
-* A copy of the OTA and its bias on their own supply, with the output swept
-* from the supply to ground after the initial reset. Its current gives the
-* output conductance at every level.
-vsup_range  vdd_range   0  {vdd}
-iiref_range vdd_range   iref_range  1u
-vcm_range   cm_range    0  {vcm}
-xbias_range vdd_range 0 iref_range vbn_range vcn_range vcp_range vrep_range  eupslew_bias
-xota_range  vdd_range 0 cm_range cm_range out_range vbn_range vcn_range vcp_range vrep_range  eupslew_ota
+* The output is swept from the supply to ground after the initial reset, and
+* its current gives the output conductance at every level.
+.include range_fixture.sp
 vout_range  out_range   0  pwl(0 {vdd} 3u {vdd} 15u 0)
 
 .control

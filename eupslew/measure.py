@@ -447,8 +447,8 @@ def find_cycles(edges):
 def output_range(plot):
     """Floor and ceiling of the OTA output, in V.
 
-    The step bench sweeps the output of an open-loop OTA copy from the supply
-    to ground. The range ends where the output conductance reaches 1 / RANGE_DROP
+    The step and range benches sweep the output of an open-loop OTA copy
+    across the supply. The range ends where the output conductance reaches 1 / RANGE_DROP
     times its least value, so that the open-loop gain has fallen to RANGE_DROP of
     its peak (the transconductance moves by a few percent at most over the range).
     """
