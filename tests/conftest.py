@@ -33,11 +33,6 @@ def figures(stdout):
     return pairs
 
 
-@pytest.fixture
-def cases():
-    return CASES
-
-
 @pytest.fixture(scope="session")
 def rc_files(tmp_path_factory):
     """Binary and ASCII raw files written by ngspice itself for rc_charge.sp."""
@@ -47,6 +42,13 @@ def rc_files(tmp_path_factory):
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder / "rc_charge_binary.raw", folder / "rc_charge_ascii.raw"
+
+
+@pytest.fixture(scope="session")
+def rc_ac_files(rc_files):
+    """Binary and ASCII raw files of the low-pass analysis of rc_charge.sp."""
+    folder = rc_files[0].parent
+    return folder / "rc_ac_binary.raw", folder / "rc_ac_ascii.raw"
 
 
 @pytest.fixture(scope="session")

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from conftest import figures, run_measure
-from eupslew.measure import (MeasureError, RISE_BLANKING, peak_slope, read_raw,
+from eupslew.measure import (MeasureError, RISE_BLANKING, peak_slope,
                              startup_figure, step_figures, window_mean)
+from eupslew.raw import RawError, read_raw
 from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RANGE_CEILING, RANGE_FLOOR,
                        RST_FALL_DELAY, SUPPLY_CURRENT, V_RESET, VDD, Cycle, plot_bytes,
                        range_fixture, step_bench, write_raw)
@@ -209,7 +210,7 @@ def test_recovery_without_overshoot_reads_near_zero(tmp_path):
 def test_missing_range_fixture_fails(tmp_path):
     vectors, _ = step_bench()
     del vectors["i(vout_range)"]
-    with pytest.raises(MeasureError, match=r"vout_range"):
+    with pytest.raises(RawError, match=r"i\(vout_range\) is missing"):
         step_figures(read_raw(write_raw(tmp_path / "step.raw", vectors)))
 
 

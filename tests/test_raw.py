@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from eupslew.measure import MeasureError, parse_raw, read_raw
+from eupslew.raw import RawError, parse_raw, read_raw
 from synthetic import plot_bytes, step_bench, write_raw
 
 RC_TAU = 10e-9
@@ -37,6 +37,18 @@ def test_ngspice_binary_and_ascii_agree_with_rc_charge(rc_files):
     assert binary.vector("vsup#branch").max() <= 0
 
 
+def test_ngspice_complex_plots_agree_with_rc_low_pass(rc_ac_files):
+    binary, ascii = (read_raw(path, "ac") for path in rc_ac_files)
+    assert binary.names == ascii.names == ["frequency", "v(out)"]
+    assert np.allclose(binary.data, ascii.data, rtol=1e-12, atol=1e-18)
+
+    frequency = binary.vector("frequency").real
+    expected = 1 / (1 + 2j * np.pi * frequency * RC_TAU)
+    assert np.abs(binary.vector("out") - expected).max() < 1e-9
+    with pytest.raises(RawError, match="no transient plot"):
+        read_raw(rc_ac_files[0])
+
+
 @pytest.mark.parametrize("index", [0, 1])
 def test_ngspice_file_cut_anywhere_in_its_data_fails(rc_files, tmp_path, index):
     content = rc_files[index].read_bytes()
@@ -45,7 +57,7 @@ def test_ngspice_file_cut_anywhere_in_its_data_fails(rc_files, tmp_path, index):
     for cut in np.linspace(start, len(content) - 2, 7).astype(int):
         short = tmp_path / "short.raw"
         short.write_bytes(content[:cut])
-        with pytest.raises(MeasureError, match="truncated"):
+        with pytest.raises(RawError, match="truncated"):
             read_raw(short)
 
 
@@ -73,7 +85,7 @@ def test_vector_spellings(tmp_path, stored, asked):
 
 def test_missing_vector_names_what_the_plot_holds(tmp_path, bench):
     plot = read_raw(write_raw(tmp_path / "step.raw", bench))
-    with pytest.raises(MeasureError, match=r"v\(nothing\) is missing .* v\(out\)"):
+    with pytest.raises(RawError, match=r"v\(nothing\) is missing .* v\(out\)"):
         plot.vector("v(nothing)")
 
 
@@ -93,7 +105,7 @@ def test_last_transient_plot_is_taken(tmp_path):
 def test_file_without_transient_plot_fails(tmp_path):
     path = tmp_path / "op.raw"
     path.write_bytes(plot_bytes({"v(out)": np.array([0.75])}, plotname="Operating Point"))
-    with pytest.raises(MeasureError, match="no transient plot"):
+    with pytest.raises(RawError, match="no transient plot"):
         read_raw(path)
 
 
@@ -107,7 +119,7 @@ def test_file_without_transient_plot_fails(tmp_path):
     ("garbled header", "'no. variables' is not a number"),
 ])
 def test_broken_ngspice_files_fail(broken_raw, name, message):
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(RawError, match=message):
         read_raw(broken_raw[name])
 
 
@@ -121,7 +133,7 @@ def small_ascii():
     ("No. Points: 3", "No. Points: 4", "truncated"),
     ("No. Points: 3", "No. Points: 2", "too long"),
     ("Values:\n", "", "without a Binary: or Values: line"),
-    ("Flags: real", "Flags: complex", "is not real"),
+    ("Flags: real", "Flags: unknown", "neither real nor complex"),
     ("Plotname: Transient Analysis\n", "", "no 'plotname' line"),
     ("\t1\tv(out)\tvoltage\n", "", "lists 1 of 2 variables|bad variable line"),
     ("Variables:", "Variablse:", "unexpected header line"),
@@ -134,26 +146,26 @@ def test_garbled_ascii_fails(tmp_path, old, new, message):
     assert old in text
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(RawError, match=message):
         read_raw(path)
 
 
 def test_time_running_backwards_fails(tmp_path):
     vectors = {"time": np.array([0.0, 2e-9, 1e-9]), "v(out)": np.array([0.1, 0.2, 0.3])}
-    with pytest.raises(MeasureError, match="time does not increase"):
+    with pytest.raises(RawError, match="time does not increase"):
         read_raw(write_raw(tmp_path / "backwards.raw", vectors))
 
 
 def test_binary_header_in_non_text_fails(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_bytes(b"Title: x\n\xff\xfe\x00garbage\nBinary:\n" + bytes(64))
-    with pytest.raises(MeasureError, match="not text"):
+    with pytest.raises(RawError, match="not text"):
         read_raw(path)
 
 
 def test_missing_and_empty_files_fail(tmp_path):
-    with pytest.raises(MeasureError, match="cannot read"):
+    with pytest.raises(RawError, match="cannot read"):
         read_raw(tmp_path / "absent.raw")
     (tmp_path / "empty.raw").write_bytes(b"")
-    with pytest.raises(MeasureError, match="empty"):
+    with pytest.raises(RawError, match="empty"):
         read_raw(tmp_path / "empty.raw")
