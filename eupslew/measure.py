@@ -300,15 +300,40 @@ def step_figures(plot):
 
 def measure_step(plot):
     edges = find_edges(plot)
-    cycles = find_cycles(edges)
-    if len(cycles) < 3:
-        raise MeasureError(f"found {len(cycles)} integrate phases with an excitation "
-                           f"rising edge inside, need 3")
-    if len(edges.int_fall) < 3:
-        raise MeasureError(f"found {len(edges.int_fall)} phi_int falling edges, need 3")
-
+    cycles = checked_cycles(edges, 3)
     time = plot.time
     out = plot.vector("v(out)")
+    initial = initial_level(time, out, edges, cycles)
+    results = [cycle_figures(time, out, cycle, initial) for cycle in cycles]
+    floor, ceiling = output_range(plot)
+    lows = [result["low"] for result in results]
+
+    return {
+        "step_mv":        [1e3 * result["step"] for result in results],
+        "settle_ns":      1e9 * max(result["settle"] for result in results),
+        "slope_fall_vus": 1e-6 * min(result["slope_fall"] for result in results),
+        "slope_rise_vus": 1e-6 * min(result["slope_rise"] for result in results),
+        "reset_error_mv": 1e3 * max(result["reset_error"] for result in results),
+        "gap_ns":         1e9 * min(result["gap"] for result in results),
+        "margin_ns":      1e9 * min(result["margin"] for result in results),
+        "power_uw":       1e6 * supply_power(plot, edges.int_fall[-3:]),
+        "out_low_v":      lows,
+        "floor_v":        floor,
+        "floor_margin_mv": 1e3 * (min(lows) - floor),
+        "overshoot_mv":   1e3 * max(result["overshoot"] for result in results),
+        "ceiling_v":      ceiling,
+        "headroom_mv":    1e3 * (ceiling - max(result["peak"] for result in results)),
+    }
+
+
+def checked_cycles(edges, least):
+    """Whole integrate and reset cycles of a run, at least the given number."""
+    cycles = find_cycles(edges)
+    if len(cycles) < least:
+        raise MeasureError(f"found {len(cycles)} integrate phases with an excitation "
+                           f"rising edge inside, need {least}")
+    if len(edges.int_fall) < least:
+        raise MeasureError(f"found {len(edges.int_fall)} phi_int falling edges, need {least}")
 
     # A run that stops early, or aborts, must not pass off a short reset phase as a whole one.
     whole = [cycle.rst_end - cycle.rst_rise for cycle in cycles
@@ -318,76 +343,66 @@ def measure_step(plot):
                               cycle.rst_end - cycle.rst_rise < MIN_CUT_RESET * min(whole)):
             raise MeasureError(f"the run stops {(cycle.rst_end - cycle.rst_rise) * 1e9:.1f} ns "
                                f"into the reset phase at {microseconds(cycle.rst_rise)}")
+    return cycles
 
-    # Initial long reset
+
+def initial_level(time, out, edges, cycles):
+    """Output at the end of the initial long reset."""
     if not edges.rst_fall.size or edges.rst_fall[0] > cycles[0].int_rise:
         raise MeasureError("no phi_rst falling edge ends the initial reset")
-    initial_end = float(edges.rst_fall[0])
-    initial_level = window_mean(time, out, initial_end - RESET_WINDOW, initial_end,
-                                "initial reset")
+    end = float(edges.rst_fall[0])
+    return window_mean(time, out, end - RESET_WINDOW, end, "initial reset")
 
-    steps, settles, falls, rises, errors, gaps, margins = [], [], [], [], [], [], []
-    lows, peaks, overshoots = [], [], []
-    for cycle in cycles:
-        what = f"integrate phase at {microseconds(cycle.int_rise)}"
 
-        # Integrate step
-        before, settled = step_levels(time, out, cycle)
-        span = before - settled
-        if span <= 0:
-            raise MeasureError(f"{what}: the output does not fall after the excitation "
-                               f"(step {span * 1e3:.3f} mV)")
-        steps.append(span)
-        lows.append(float(window(time, out, cycle.excitation, cycle.int_fall, what)[1].min()))
-        settles.append(settle_time(time, out, cycle.excitation, cycle.int_fall, settled, what))
-        fall_start = first_passage(time, out, before - FALL_START * span, cycle.excitation,
-                                   cycle.int_fall, -1, what)
-        falls.append(peak_slope(time, out, fall_start, cycle.int_fall, -1, what))
+def cycle_figures(time, out, cycle, initial):
+    """Step, settling, slopes, reset error and timing of one integrate and reset cycle, in SI units."""
+    what = f"integrate phase at {microseconds(cycle.int_rise)}"
 
-        # Reset recovery
-        if cycle.rst_rise is None:
-            raise MeasureError(f"{what}: no reset phase follows it")
-        what = f"reset phase at {microseconds(cycle.rst_rise)}"
-        recovery_end = cycle.exc_fall if cycle.exc_fall is not None else cycle.rst_end
-        high = window_mean(time, out, recovery_end - LEVEL_WINDOW, recovery_end, what)
-        transition = high - settled
-        if transition <= 0:
-            raise MeasureError(f"{what}: the output does not recover "
-                               f"(transition {transition * 1e3:.3f} mV)")
-        passage = first_passage(time, out, settled + RISE_START * transition, cycle.rst_rise,
-                                recovery_end, +1, what)
-        rise_start = max(cycle.rst_rise + RISE_BLANKING, passage)
-        rises.append(peak_slope(time, out, rise_start, recovery_end, +1, what))
+    # Integrate step
+    before, settled = step_levels(time, out, cycle)
+    span = before - settled
+    if span <= 0:
+        raise MeasureError(f"{what}: the output does not fall after the excitation "
+                           f"(step {span * 1e3:.3f} mV)")
+    low = float(window(time, out, cycle.excitation, cycle.int_fall, what)[1].min())
+    settle = settle_time(time, out, cycle.excitation, cycle.int_fall, settled, what)
+    fall_start = first_passage(time, out, before - FALL_START * span, cycle.excitation,
+                               cycle.int_fall, -1, what)
+    slope_fall = peak_slope(time, out, fall_start, cycle.int_fall, -1, what)
 
-        reset_level = window_mean(time, out, cycle.rst_end - RESET_WINDOW, cycle.rst_end, what)
-        errors.append(abs(reset_level - initial_level))
-        peak = float(window(time, out, cycle.rst_rise, cycle.rst_end, what)[1].max())
-        peaks.append(peak)
-        overshoots.append(peak - reset_level)
+    # Reset recovery
+    if cycle.rst_rise is None:
+        raise MeasureError(f"{what}: no reset phase follows it")
+    what = f"reset phase at {microseconds(cycle.rst_rise)}"
+    recovery_end = cycle.exc_fall if cycle.exc_fall is not None else cycle.rst_end
+    high = window_mean(time, out, recovery_end - LEVEL_WINDOW, recovery_end, what)
+    transition = high - settled
+    if transition <= 0:
+        raise MeasureError(f"{what}: the output does not recover "
+                           f"(transition {transition * 1e3:.3f} mV)")
+    passage = first_passage(time, out, settled + RISE_START * transition, cycle.rst_rise,
+                            recovery_end, +1, what)
+    rise_start = max(cycle.rst_rise + RISE_BLANKING, passage)
+    slope_rise = peak_slope(time, out, rise_start, recovery_end, +1, what)
 
-        # Timing
-        gaps.append(cycle.rst_rise - cycle.int_fall)
-        if cycle.rst_fall_before is None:
-            raise MeasureError(f"{what}: no phi_rst falling edge precedes the excitation")
-        margins.append(cycle.excitation - cycle.rst_fall_before)
+    reset_level = window_mean(time, out, cycle.rst_end - RESET_WINDOW, cycle.rst_end, what)
+    peak = float(window(time, out, cycle.rst_rise, cycle.rst_end, what)[1].max())
 
-    floor, ceiling = output_range(plot)
+    # Timing
+    if cycle.rst_fall_before is None:
+        raise MeasureError(f"{what}: no phi_rst falling edge precedes the excitation")
 
     return {
-        "step_mv":        [1e3 * span for span in steps],
-        "settle_ns":      1e9 * max(settles),
-        "slope_fall_vus": 1e-6 * min(falls),
-        "slope_rise_vus": 1e-6 * min(rises),
-        "reset_error_mv": 1e3 * max(errors),
-        "gap_ns":         1e9 * min(gaps),
-        "margin_ns":      1e9 * min(margins),
-        "power_uw":       1e6 * supply_power(plot, edges.int_fall[-3:]),
-        "out_low_v":      lows,
-        "floor_v":        floor,
-        "floor_margin_mv": 1e3 * (min(lows) - floor),
-        "overshoot_mv":   1e3 * max(overshoots),
-        "ceiling_v":      ceiling,
-        "headroom_mv":    1e3 * (ceiling - max(peaks)),
+        "step":        span,
+        "low":         low,
+        "settle":      settle,
+        "slope_fall":  slope_fall,
+        "slope_rise":  slope_rise,
+        "reset_error": abs(reset_level - initial),
+        "peak":        peak,
+        "overshoot":   peak - reset_level,
+        "gap":         cycle.rst_rise - cycle.int_fall,
+        "margin":      cycle.excitation - cycle.rst_fall_before,
     }
 
 
