@@ -11,11 +11,22 @@ CROSSINGS := ss_cold,ss_cold_hv,ff_hot_lv_cmin,ff_hot_lv_cmax,ss_cold_cmax_rlow,
 CROSSING_BENCHES := boost fb bias quiescent clkgen step
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 JOBS    ?= $(shell nproc)
 
-.PHONY: all gds plots typical corners boost crossings unit signoff test mismatch-step clean
+.PHONY: all model gds plots logic flow typical corners boost crossings unit signoff test mismatch-step clean
 
 all: test
+
+# ------------------------------------------------------------------------------
+# OTA model
+# ------------------------------------------------------------------------------
+
+model: build/model/eupslew_ota.osdi
+
+build/model/eupslew_ota.osdi: model/eupslew_ota.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -43,6 +54,14 @@ plots: gds
 # whole amplifier at typical, figures printed
 typical:
 	$(SIGNOFF) sim signoff/eupslew.toml step --corner tt --out build/typical
+
+# clock generator's logic bench, figures printed
+logic:
+	$(SIGNOFF) sim signoff/eupslew.toml clkgen_tb --out build/logic
+
+# clock generator through ORFS into build/flow, with its timing figures
+flow:
+	$(PYTHON) flow/clkgen_flow.py
 
 # step bench at the five corners
 corners:
@@ -78,10 +97,10 @@ crossings: gds
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit: gds
+unit: gds model
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \

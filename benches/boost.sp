@@ -34,6 +34,7 @@ imirror xota.g3 0       0
 * inn moves and inp stays at vcm, as in the amplifier. A positive current
 * is sourced into out.
 dc vinn 0.45 1.05 2m
+write boost.raw i(vout)
 let iout = i(vout)
 let vid = v(inp_src) - v(inn_src)
 meas dc isource_94mv find iout when vid=0.094

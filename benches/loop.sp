@@ -125,6 +125,7 @@ ac dec 40 1k 1g
 let loop_gain = -(return_low - i(vprobe)) / (return_low - i(vprobe) + 1)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+write loop.raw loop_gain
 meas ac ugf_low when loop_db=0 fall=1
 meas ac phase_low find loop_phase at=ugf_low
 let gain_now = loop_db[0]

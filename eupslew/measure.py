@@ -165,7 +165,7 @@ class Cycle:
     rst_cut: bool
 
 
-def find_edges(plot):
+def find_edges(plot, excitation_name="v(exc)"):
     """Phase edges at half the supply and excitation edges at half its swing."""
     time = plot.time
     supply_trace = plot.vector("v(vdd)")
@@ -181,10 +181,11 @@ def find_edges(plot):
     rst_rise, rst_fall = crossings(time, plot.vector("v(phi_rst)"), 0.5 * supply,
                                    HYSTERESIS * supply)
 
-    excitation = plot.vector("v(exc)")
+    excitation = plot.vector(excitation_name)
     low, high = float(excitation.min()), float(excitation.max())
     if high - low < MIN_EXCITATION:
-        raise MeasureError(f"excitation v(exc) swings only {(high - low) * 1e3:.3f} mV")
+        raise MeasureError(f"excitation {excitation_name} swings only "
+                           f"{(high - low) * 1e3:.3f} mV")
     exc_rise, exc_fall = crossings(time, excitation, 0.5 * (low + high),
                                    HYSTERESIS * (high - low))
 

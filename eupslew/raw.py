@@ -55,7 +55,7 @@ class Plot:
 
 
 def read_raw(path, analysis="transient"):
-    """Last plot of an analysis (transient, dc or ac) of an ngspice raw file, binary or ASCII."""
+    """Last plot of an analysis (transient, dc, ac or op) of an ngspice raw file, binary or ASCII."""
     source = str(path)
     try:
         with open(source, "rb") as stream:
@@ -64,7 +64,8 @@ def read_raw(path, analysis="transient"):
         raise RawError(f"{source}: cannot read the file ({error.strerror})") from None
 
     plots = parse_raw(content, source)
-    prefix = {"transient": "transient", "dc": "dc transfer", "ac": "ac analysis"}[analysis]
+    prefix = {"transient": "transient", "dc": "dc transfer", "ac": "ac analysis",
+              "op": "operating point"}[analysis]
     chosen = [plot for plot in plots if plot.plotname.lower().startswith(prefix)]
     if not chosen:
         found = ", ".join(f"'{plot.plotname}'" for plot in plots)

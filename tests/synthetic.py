@@ -241,20 +241,29 @@ def header(names, points, binary, plotname="Transient Analysis", flags="real"):
 
 
 def plot_bytes(vectors, binary=True, plotname="Transient Analysis"):
-    """One plot in ngspice's raw layout."""
+    """One plot in ngspice's raw layout, complex where any vector is."""
     names = list(vectors)
-    table = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
-    text = header(names, len(table), binary, plotname)
+    columns = [np.asarray(vectors[name]) for name in names]
+    complex_values = any(np.iscomplexobj(column) for column in columns)
+    kind_of = complex if complex_values else float
+    table = np.column_stack([column.astype(kind_of) for column in columns])
+    text = header(names, len(table), binary, plotname, "complex" if complex_values else "real")
     if binary:
-        return text + table.astype("<f8").tobytes()
+        return text + table.astype("<c16" if complex_values else "<f8").tobytes()
+
+    def ascii_value(value):
+        if complex_values:
+            return f"{value.real:.15e},{value.imag:.15e}"
+        return f"{value:.15e}"
+
     body = []
     for point, row in enumerate(table):
-        body.append(f" {point}\t{row[0]:.15e}")
-        body.extend(f"\t{value:.15e}" for value in row[1:])
+        body.append(f" {point}\t{ascii_value(row[0])}")
+        body.extend(f"\t{ascii_value(value)}" for value in row[1:])
         body.append("")
     return text + ("\n".join(body) + "\n").encode("ascii")
 
 
-def write_raw(path, vectors, binary=True):
-    path.write_bytes(plot_bytes(vectors, binary))
+def write_raw(path, vectors, binary=True, plotname="Transient Analysis"):
+    path.write_bytes(plot_bytes(vectors, binary, plotname))
     return path
