@@ -14,7 +14,7 @@ KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 JOBS    ?= $(shell nproc)
 
-.PHONY: all model gds plots logic flow typical corners boost crossings unit signoff test mismatch-step clean
+.PHONY: all model gds plots datasheet logic flow typical corners boost crossings unit signoff test mismatch-step clean
 
 all: test
 
@@ -46,6 +46,12 @@ plots: gds
 	for cell in $(DRAWN); do \
 	  $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
+
+# datasheet plots and the table of characteristics, from the last run of
+# make signoff (RUN names that run in the generated files)
+RUN ?= the last run of make signoff
+datasheet: plots
+	$(PYTHON) -m eupslew.datasheet build/signoff/eupslew/spec doc "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Simulation while designing

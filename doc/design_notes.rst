@@ -197,3 +197,87 @@ corner with the least output conductance unchanged. The crossing then keeps
 11.6 mV of margin. The row ``output_floor`` on the range bench holds the
 floor below 0.30 V at every locked corner, since no locked corner combines
 fast hot transistors with the small MIM.
+
+16 Settling of the OTA model against the transistors
+====================================================
+
+The model reproduces the output step of the extracted core within 0.05 %
+of the span at every corner, but its 1 mV settling misses the transistors'
+by more than the 15 % that the row ``model_settle`` allows. At tt the
+transistor step falls from 86 mV to 7 mV of error between 100 ns and 150 ns
+after the excitation edge and then settles with a time constant near
+86 ns. The single-pole model follows that same 86 ns time constant from
+100 mV of error on, so it arrives 230 ns later. Open-loop steps of the
+block (inn 100 mV from vcm and back, output held at 0.55 V, tt) show why:
+the sunk current builds over about 30 ns and, after the input returns,
+stays at 30 to 35 uA for 50 ns before it collapses. The boosted mirror
+releases late and carries the step through the region where the static
+curve gives only 10 uA. Three fits of the dynamics were run at tt against
+the same transistor run:
+
+1. Static drive curve, one non-dominant pole and one zero from the AC run
+   (the model kept): settle error 82.9 % at tt, 57.9 % at ss_cold, 35.1 %
+   at ff_cold, 18.5 % at ff_hot and 16.7 % at ss_hot.
+2. The input reaching the drive curve through a node that slews at a
+   fitted rate (1.1 V/us), with the AC pole for small steps: 91.6 % at tt.
+   The onset became too slow and the late current too small.
+3. The plain 3:1 mirror current through the AC pole and the boost through
+   a second node that builds at 4.6 MHz and decays at 2.0 MHz, both fitted
+   to the open-loop steps (6.5 % rms): 136.9 % at tt, and 110.7 % with the
+   plain mirror's limit left free. The lagging boost slows the small-signal
+   tail, which the AC run does not show.
+
+The slopes of the model lie within 0.1 to 0.8 V/us of the transistors',
+and its charge gain and nonlinearity agree (row ``model_step``). The
+settling row stays open with its best figure. A model that fits it needs
+the mirror gate nodes as states of their own, which is more than the
+curve, pole and zero of the present fit.
+
+17 Model: a time derivative inside the output stage
+===================================================
+
+The first model wrote the zero as ``ddt`` of the pole node and fed the sum
+through the square roots of the output stage. ngspice then took 28 Newton
+iterations a time point and a quarter of the points were rejected, so the
+model run was slower than the transistor run (3.5 us in more than 5
+minutes at ss_hot). OpenVAF needs a time derivative to enter the currents
+linearly. The zero is now written from the pole's own equation,
+i = x + (fpole/fzero)(drive - x), which is exactly the same transfer and
+holds no derivative; the model run of 43 us takes about a minute.
+
+18 Model: floor of the output range
+===================================
+
+An exponential floor term fitted the output sweep of the design, but with
+the planted cascode fault the floor becomes a knee, a slope of about 5 uS
+below 0.25 V that bends within 0.1 V into the output conductance. The fit
+missed by 24 % and the model bench stopped, which is no catch. The floor
+and the ceiling are now soft-plus terms, a conductance beyond a knee
+voltage with a scale, and the fit is judged from 0.25 V to 0.85 V, the
+output levels that the amplifier uses.
+
+19 Clock generator bench: faults at zero delay
+==============================================
+
+The kit's Verilog models have no delay, so crossing the feedback inputs of
+the NOR gates makes a loop that toggles within one time step, and Icarus
+never leaves that step. The bench counts phase changes a time step and ends
+with an error after 1000, which is a crash and not a catch. The planted
+logic fault swaps the pins of the request gate instead, a slip that changes
+the function. A fault that only moves the gap (the NOR's feedback tied
+low) gives no failure in Icarus, because the falling phase still comes
+first in delta order. The gap is held by the row ``adc_gap`` on the
+transistors and by the flow's minimum delay.
+
+20 Clock generator flow
+=======================
+
+Every instance is marked dont_touch after synthesis, because the flow's
+buffer removal takes the delay cells for buffers. ``global_connect`` skips
+dont_touch instances, so the first routed run had all 36 supply pins of the
+18 cells open and still passed the flow's checks. The hook now connects
+the supplies before it marks the cells, and the flow bench fails on an open
+supply pin. A delay constraint from the output of the phi_int driver also
+stopped every path through that pin, so clk to phi_int went untimed with no
+warning. Both chains now start at the first delay cell, and the bench
+checks the set of six constrained endpoints.

@@ -222,9 +222,8 @@ Each is also described with its cause in the design notes.
 
 The step waveforms of the first cut were read at four corners (L1 to L3),
 and the plan for the drawn core, the model and the logic was reviewed
-(P1 to P5). The table lists the cases that the drawn core covers. P2 to P4
-belong to the model and the clock generator's logic, which are not built
-yet.
+(P1 to P5). The table lists the cases that the drawn core, the model and
+the clock generator's logic cover.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +278,42 @@ yet.
        ``replica_like_m3b`` rebuilds the GDS (``build = "make gds"``). The
        bias layout stays clean with the patched M11C (design note 11).
      - Faults check of ``signoff/eupslew.toml``.
+     - covered
+   * - P2
+     - serious
+     - The clock generator holds 172 of the 201 transistors of a step run,
+       so the amplifier with the model in place of the OTA is hardly cheaper
+       than with the transistors, and the fault reruns the bench at every
+       corner.
+     - One transient a view: ten charges as successive cycles after one
+       initial reset for the model, three for the transistors, whose cycles
+       carry the check charges and the settling case. ``minutes = 10`` from
+       the measured 2.5 minutes a corner.
+     - Bench ``model``; its CPU time is recorded with each run.
+     - covered
+   * - P3
+     - serious
+     - The kit's Verilog cell models have no delay, so the delay chains take
+       no time in Icarus and a fault that only moves a phase across a delay
+       is identical to the correct circuit.
+     - The bench checks function and the order of events in delta order.
+       The gap is held by the transistor bench and the flow's minimum delay.
+       The planted logic fault swaps the request gate's pins (design
+       note 19).
+     - Rows ``logic_bench`` and ``logic_checks``; fault
+       ``request_pins_swapped``.
+     - covered
+   * - P4
+     - serious
+     - With no register and a loop through both delay chains, OpenSTA cuts
+       an arc of its own choosing, and an unconstrained path reads infinite
+       slack.
+     - ``set_disable_timing`` at both NOR feedback arcs, ``set_min_delay``
+       and ``set_max_delay`` on each chain, clk and rst_n timed to the four
+       phases, reasons in the SDC. The flow bench fails on a missing or
+       infinite slack, on another set of constrained endpoints than the
+       six expected and on a loop cut at another arc.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_route``.
      - covered
    * - P5
      - serious

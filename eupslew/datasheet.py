@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = ROOT / "signoff" / "eupslew.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STEP_CORNERS = ["tt", "ss_hot", "ff_hot"]
-STEP_CYCLE = (6.95e-6, 11.2e-6)     # second cycle of the step bench: excitation to reset end
+STEP_CYCLE = (7.0e-6, 11.0e-6)      # second cycle of the step bench, clock falling to clock falling
 
 
 class DatasheetError(Exception):
@@ -42,19 +42,31 @@ def save(fig, path, source, run):
     pyplot.close(fig)
 
 
-def step_plot(spec, path, run):
+def output_window(path, start, stop):
+    """Output of a transient raw file from start to stop, time counted from start."""
+    plot = read_raw(path)
+    time, out = plot.time, plot.vector("v(out)")
+    inside = (time >= start) & (time <= stop)
+    return (time[inside] - start) * 1e6, out[inside]
+
+
+def waveform_plot(traces, title, path, source, run):
     fig, axis = figure()
-    for corner in STEP_CORNERS:
-        plot = read_raw(spec / "step" / corner / "step.raw")
-        time, out = plot.time, plot.vector("v(out)")
-        inside = (time >= STEP_CYCLE[0]) & (time <= STEP_CYCLE[1])
-        axis.plot((time[inside] - STEP_CYCLE[0]) * 1e6, out[inside], label=corner)
-    axis.set_xlabel("time from the excitation edge (us)")
+    for label, (time, out) in traces:
+        axis.plot(time, out, label=label)
+    axis.set_xlabel("time from the clock falling edge (us)")
     axis.set_ylabel("out (V)")
-    axis.set_title("Integrate step and reset recovery, 0.4 pC (extracted OTA and bias)")
+    axis.set_title(title)
     axis.grid(True, alpha=0.3)
     axis.legend()
-    save(fig, path, "the step bench", run)
+    save(fig, path, source, run)
+
+
+def step_plot(spec, path, run):
+    traces = [(corner, output_window(spec / "step" / corner / "step.raw", *STEP_CYCLE))
+              for corner in STEP_CORNERS]
+    waveform_plot(traces, "Integrate step and reset recovery, 0.4 pC (extracted OTA and bias)",
+                  path, "the step bench", run)
 
 
 def loop_plot(spec, path, run):
@@ -91,20 +103,13 @@ def boost_plot(spec, path, run):
 
 
 def model_plot(spec, path, run):
-    fig, axis = figure()
     folder = spec / "model" / "tt"
+    traces = []
     for name, label, cycle in (("transistors.raw", "extracted", 2), ("model.raw", "model", 9)):
-        plot = read_raw(folder / name)
-        time, out = plot.time, plot.vector("v(out)")
         start = 3e-6 + cycle * 4e-6
-        inside = (time >= start) & (time <= start + 2.1e-6)
-        axis.plot((time[inside] - start) * 1e6, out[inside], label=label)
-    axis.set_xlabel("time from the clock falling edge (us)")
-    axis.set_ylabel("out (V)")
-    axis.set_title("Integrate step of 0.4 pC at tt, model and transistors")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    save(fig, path, "the model bench", run)
+        traces.append((label, output_window(folder / name, start, start + 2.1e-6)))
+    waveform_plot(traces, "Integrate step of 0.4 pC at tt, model and transistors", path,
+                  "the model bench", run)
 
 
 # ------------------------------------------------------------------------------

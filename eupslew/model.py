@@ -39,9 +39,12 @@ TRANSFER_REACH     = 0.30                   # differential input either side of 
 AC_LEVEL           = 0.55                   # output level of the AC runs (V)
 RANGE_MARGIN       = 0.05                   # output sweep stops this far inside the rails (V)
 FIT_BAND           = 30e6                   # highest frequency of the pole and zero fit (Hz)
+STEP_INPUTS        = [0.1, -0.1]            # steps of inn from vcm in the transient run (V)
+STEP_HOLD          = 400e-9                 # each step and each return held this long (s)
+STEP_GRID          = 0.1e-9                 # integration step of the mirror node (s)
 OUTPUT_BELOW       = 0.50                   # the output range used, below vcm (V)
 OUTPUT_ABOVE       = 0.10                   # and above it (V)
-RANGE_CURRENT      = 1e-6                   # output sweep points beyond this current are not fitted (A)
+RANGE_CURRENT      = 1e-6                   # output sweep points this far from the middle's current are not fitted (A)
 SMOOTHING          = 1e-9                   # rounds the magnitude of the drive at zero (A)
 ROUNDING_INPUT     = 1e-9                   # rounds the powers of the input at zero (V)
 ROUNDING_CURRENT   = 1e-15                  # rounds the powers of the drive at zero (A)
@@ -50,6 +53,7 @@ ROUNDING_CURRENT   = 1e-15                  # rounds the powers of the drive at 
 TRANSFER_RESIDUAL  = 0.05
 OUTPUT_RESIDUAL    = 0.05
 DYNAMIC_RESIDUAL   = 0.10
+STEP_RESIDUAL      = 0.10                   # rms, against the largest current of the step run
 
 
 class ModelError(Exception):
@@ -87,6 +91,7 @@ class Parameters:
     cout:          float
     fpole:         float
     fzero:         float
+    vslow:         float
     iquiescent:    float
 
     def card(self, name="ota_fit"):
@@ -157,7 +162,7 @@ def fit_level(vout, current, window):
                          f"output range ({current[0] * 1e9:.1f} nA to {current[-1] * 1e9:.1f} nA)")
 
     vmid = 0.5 * (vout[0] + vout[-1])
-    inside = np.abs(current) <= RANGE_CURRENT
+    inside = np.abs(current - np.interp(vmid, vout, current)) <= RANGE_CURRENT
     vout, current = vout[inside], current[inside]
     middle = np.abs(vout - vmid) <= 0.25 * (vout[-1] - vout[0])
     slope, intercept = np.polyfit(vout[middle] - vmid, current[middle], 1)
@@ -291,6 +296,55 @@ def fit_dynamics(frequency, input_out, input_inn, output_out, output_inn, slope)
             "fzero": float(fzero)}
 
 
+def mirror_node(time, vid, fpole, vslow):
+    """The model's mirror node for an input waveform, on a uniform grid.
+
+    It follows the input with the pole fpole near rest and slows by
+    1 + (node/vslow)^2 as it swings into the boost.
+    """
+    grid = np.arange(time[0], time[-1], STEP_GRID)
+    inputs = np.interp(grid, time, vid)
+    node = np.empty_like(inputs)
+    state = inputs[0]
+    for index, target in enumerate(inputs):
+        node[index] = state
+        rate = 2 * np.pi * fpole / (1 + (state / vslow) ** 2)
+        state += (1 - np.exp(-rate * STEP_GRID)) * (target - state)
+    return grid, inputs, node
+
+
+def step_response(time, vid, drive, fpole, fzero, vslow):
+    """Drive current of the model for an input waveform, before the output stage."""
+    grid, inputs, node = mirror_node(time, vid, fpole, vslow)
+    lagged = drive(node)
+    return np.interp(time, grid, lagged + (fpole / fzero) * (drive(inputs) - lagged))
+
+
+def fit_slowing(time, vid, current, drive, output, fpole, fzero):
+    """Swing at which the mirror node slows, from the output current of large input steps.
+
+    drive is the static drive curve, output what the output stage makes of it.
+    """
+    time, vid, current = (np.asarray(values, float) for values in (time, vid, current))
+    if time.size < 100 or not np.all(np.diff(time) > 0):
+        raise ModelError("the step run must rise through at least 100 time points")
+    if np.ptp(vid) < 0.5 * np.ptp(STEP_INPUTS):
+        raise ModelError(f"the input of the step run swings only {np.ptp(vid) * 1e3:.1f} mV")
+    scale = np.abs(current).max()
+
+    def error(values):
+        response = step_response(time, vid, drive, fpole, fzero, np.exp(values[0]))
+        return (output(response) - current) / scale
+
+    result = least_squares(error, [np.log(0.05)], bounds=([np.log(1e-3)], [np.log(10.0)]),
+                           diff_step=1e-3)
+    share = float(np.sqrt(np.mean(error(result.x) ** 2)))
+    if share > STEP_RESIDUAL:
+        raise ModelError(f"the step run fit misses by {share * 100:.1f}% rms of its largest "
+                         f"current")
+    return {"vslow": float(np.exp(result.x[0]))}
+
+
 # ------------------------------------------------------------------------------
 # Characterisation run
 # ------------------------------------------------------------------------------
@@ -303,7 +357,7 @@ vsup     vdd      0  {{vdd}}
 vsup_ota vdd_ota  0  {{vdd}}
 iiref    vdd      iref  1u
 vinp     inp      0  dc {{vcm}}
-vinn     inn      0  dc {{vcm}} ac 1
+vinn     inn      0  dc {{vcm}} ac 1 pwl({steps})
 xbias    vdd 0 iref vbn vcn vcp vrep eupslew_bias
 xota     vdd_ota 0 inp inn out vbn vcn vcp vrep eupslew_ota
 vout     out      0  dc {ac_level}
@@ -322,6 +376,8 @@ alter vinn ac=0
 alter vout ac=1
 ac dec 20 1e3 1e9
 write output_ac.raw i(vout) i(vinn)
+tran 0.2n {step_stop}
+write steps.raw v(inn) i(vout)
 .endc
 
 .end
@@ -338,7 +394,19 @@ def characterisation_deck(header, netlist, vdd, vcm):
                           for index, level in enumerate(TRANSFER_LEVELS))
     return CHARACTERISATION.format(header=header, netlist=netlist, ac_level=AC_LEVEL,
                                    range_low=RANGE_MARGIN, range_high=vdd - RANGE_MARGIN,
-                                   transfers=transfers)
+                                   transfers=transfers, steps=input_steps(vcm),
+                                   step_stop=f"{(2 * len(STEP_INPUTS) + 1) * STEP_HOLD:.6g}")
+
+
+def input_steps(vcm):
+    """inn held at vcm, stepped away and back, sinking first, then sourcing."""
+    points = [f"0 {vcm:.6g}"]
+    moment, level = STEP_HOLD, vcm
+    for step in STEP_INPUTS:
+        for target in (vcm + step, vcm):
+            points += [f"{moment:.6g} {level:.6g}", f"{moment + EDGE:.6g} {target:.6g}"]
+            moment, level = moment + STEP_HOLD, target
+    return " ".join(points)
 
 
 def sweep(path, name, analysis="dc"):
@@ -374,6 +442,20 @@ def fit_folder(folder, vcm):
         raise ModelError("the two AC runs do not share their frequencies")
     fitted.update(fit_dynamics(frequency, input_out, input_inn, output_out, output_inn,
                                fitted["gm"] + fitted["gtail"]))
+    # Large input steps with the output held at the AC level
+    steps = read_raw(folder / "steps.raw")
+    drive_values = [fitted[name] for name in DRIVE_NAMES]
+    rest = level_current(AC_LEVEL, fitted["vmid"], *[fitted[name] for name in LEVEL_NAMES])
+
+    def drive(vid):
+        return drive_current(vid, *drive_values)
+
+    def output(current):
+        return output_drive(current, AC_LEVEL, fitted["vmid"], fitted["gdrive"])
+
+    fitted.update(fit_slowing(steps.time, vcm - steps.vector("v(inn)"),
+                              steps.vector("vout#branch") - rest, drive, output,
+                              fitted["fpole"], fitted["fzero"]))
     fitted["iquiescent"] = iquiescent
     return Parameters(**{field.name: float(fitted[field.name]) for field in fields(Parameters)})
 
@@ -514,7 +596,8 @@ def bench_figures(model_cycles, transistor_cycles):
 PARAMETER_UNITS = {"gm": ("gm_us", 1e6), "isource": ("isource_ua", 1e6),
                    "isink": ("isink_ua", 1e6), "gout": ("gout_ns", 1e9),
                    "fpole": ("fpole_mhz", 1e-6), "cin": ("cin_ff", 1e15),
-                   "cout": ("cout_ff", 1e15), "iquiescent": ("iquiescent_ua", 1e6)}
+                   "cout": ("cout_ff", 1e15), "iquiescent": ("iquiescent_ua", 1e6),
+                   "vslow": ("vslow_mv", 1e3)}
 
 
 # ------------------------------------------------------------------------------

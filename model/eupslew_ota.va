@@ -8,7 +8,7 @@
 module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep);
   inout vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep;
   electrical vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep;
-  electrical pole;
+  electrical lag;
 
   // ----------------------------------------------------------------------------
   // Transconductance curve
@@ -50,8 +50,10 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep);
   parameter real fpole         = 50e6   from (0:inf);   // non-dominant pole (Hz)
   parameter real fzero         = 1e12   from (0:inf);   // left-half-plane zero (Hz)
   parameter real iquiescent    = 30e-6  from [0:inf);   // supply current at rest (A)
-  parameter real rscale        = 1e4    from (0:inf);   // volts per ampere of the pole node
+  parameter real vslow         = 1      from (0:inf);   // swing of the mirror node at which it is half as fast (V)
+  parameter real clag          = 1e-12  from (0:inf);   // capacitance of the mirror node (F)
 
+  real rate, lagged;
   real vid, drive, ilimited, ioutput, iload, vlevel, ismooth, magnitude;
 
   // ----------------------------------------------------------------------------
@@ -75,13 +77,14 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep);
     vid   = V(inp, vss) - V(inn, vss) - voffset;
     drive = drive_curve(vid);
 
-    // non-dominant pole: the drive current lags on an internal node
-    I(pole) <+ V(pole) / rscale - drive;
-    I(pole) <+ ddt(V(pole)) / (2 * `M_PI * fpole * rscale);
-
-    // The zero adds fpole/fzero of the lag back. Written from the pole's own
-    // equation, so no time derivative enters the nonlinear output terms.
-    ilimited = V(pole) / rscale + (fpole / fzero) * (drive - V(pole) / rscale);
+    // The input reaches the drive curve through the mirror gate node. It
+    // follows with the non-dominant pole near rest and slows as it swings
+    // into the boost, so the boosted mirror builds late and releases late.
+    rate     = 2 * `M_PI * fpole / (1 + (V(lag) / vslow) * (V(lag) / vslow));
+    I(lag)   <+ clag * ddt(V(lag));
+    I(lag)   <+ -clag * rate * (vid - V(lag));
+    lagged   = drive_curve(V(lag));
+    ilimited = lagged + (fpole / fzero) * (drive - lagged);
 
     // output conductance, with the floor and the ceiling of the range
     vlevel    = V(out, vss);

@@ -25,14 +25,15 @@ KNOWN = Parameters(gm=380e-6, isource=46.5e-6, isink=39.8e-6, vboost_source=0.05
                    vboost_sink=0.047, boost_power=3.3, sharpness=1.5, gtail=14e-6, voffset=-0.4e-3, gdrive=0.16,
                    vmid=0.54, imid=-0.1e-6, gout=0.33e-6, gout_slope=-0.2e-6, gfloor=6e-6,
                    vfloor=0.21, sfloor=0.035, gceiling=9e-6, vceiling=0.95, sceiling=0.04, cin=46e-15, cinout=0.06e-15,
-                   cout=18e-15, fpole=14.6e6, fzero=870e6, iquiescent=28.8e-6)
+                   cout=18e-15, fpole=14.6e6, fzero=870e6, vslow=0.024,
+                   iquiescent=28.8e-6)
 
 # Largest relative error of each fitted parameter against the known one
 TOLERANCE = {"gm": 0.01, "isource": 0.02, "isink": 0.02, "vboost_source": 0.03,
              "vboost_sink": 0.03, "boost_power": 0.03, "sharpness": 0.03, "gdrive": 0.05,
              "imid": 0.02, "gout": 0.02, "gfloor": 0.05, "vfloor": 0.02, "sfloor": 0.05,
              "gceiling": 0.05, "vceiling": 0.02, "sceiling": 0.05, "cin": 0.01,
-             "cinout": 0.01, "cout": 0.01, "fpole": 0.02, "fzero": 0.05,
+             "cinout": 0.01, "cout": 0.01, "fpole": 0.02, "fzero": 0.05, "vslow": 0.05,
              "iquiescent": 1e-9}
 
 
@@ -78,6 +79,18 @@ def ac_sweeps(parameters):
     }
 
 
+def step_run(parameters):
+    points = [float(value) for value in model.input_steps(VCM).split()]
+    time = np.arange(0, 2e-6, 0.2e-9)
+    vinn = np.interp(time, points[0::2], points[1::2])
+    response = model.step_response(time, VCM - vinn,
+                                   lambda vid: drive_current(vid, *drive_values(parameters)),
+                                   parameters.fpole, parameters.fzero, parameters.vslow)
+    current = (output_drive(response, model.AC_LEVEL, parameters.vmid, parameters.gdrive)
+               + level_current(model.AC_LEVEL, parameters.vmid, *level_values(parameters)))
+    return time, vinn, current
+
+
 def write_characterisation(folder, parameters, binary=True):
     write_raw(folder / "quiescent.raw", {"vsup_ota#branch": [-parameters.iquiescent]},
               binary, "Operating Point")
@@ -95,6 +108,9 @@ def write_characterisation(folder, parameters, binary=True):
     write_raw(folder / "output_ac.raw", {"frequency": frequency,
                                          "vout#branch": ac["output_out"],
                                          "vinn#branch": ac["output_inn"]}, binary, "AC Analysis")
+    time, vinn, current = step_run(parameters)
+    write_raw(folder / "steps.raw", {"time": time, "v(inn)": vinn, "vout#branch": current},
+              binary, "Transient Analysis")
     return folder
 
 
@@ -167,6 +183,13 @@ def test_ac_gm_far_from_dc_slope_fails():
                      ac["output_inn"], 2 * (KNOWN.gm + KNOWN.gtail))
 
 
+def test_step_run_without_the_steps_fails():
+    time, vinn, current = step_run(KNOWN)
+    with pytest.raises(ModelError, match="swings only"):
+        model.fit_slowing(time, np.zeros_like(time), current, lambda vid: 0 * vid,
+                          lambda current: current, KNOWN.fpole, KNOWN.fzero)
+
+
 def test_transfer_shape_the_model_cannot_follow_fails():
     vinn, traces = transfer_sweeps(KNOWN)
     vid = VCM - vinn
@@ -182,7 +205,7 @@ def test_transfer_shape_the_model_cannot_follow_fails():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["quiescent.raw", "output.raw", "transfer_1.raw",
-                                  "input_ac.raw", "output_ac.raw"])
+                                  "input_ac.raw", "output_ac.raw", "steps.raw"])
 def test_missing_file_fails(tmp_path, name):
     folder = write_characterisation(tmp_path, KNOWN)
     (folder / name).unlink()
