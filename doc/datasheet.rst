@@ -124,8 +124,9 @@ model against the extracted OTA, and the rows with the netlist
 
 .. include:: results/characteristics.rst
 
-The row ``model_settle`` is not met. The model settles 17 to 83 % away
-from the extracted transistors (section 6) and stands in the pending list.
+The row ``model_settle`` is not met. The model's settling lies 9.5 to
+45 % from the extracted transistors' (section 6), and the row stands in
+the pending list.
 The stretch rows gate nothing. The peak slopes miss the 4 V/us stretch
 (3.48 V/us falling at ss_hot), and the settling meets the 0.8 us stretch.
 
@@ -171,72 +172,71 @@ settles within 200 ns.
 ===================
 
 ``model/eupslew_ota.va`` is a Verilog-A model of the OTA with the ports of
-``eupslew_ota``, compiled by OpenVAF (``make model``). Its output current is
-the drive curve of the differential input (the boost of the recycling
-mirrors on either side, each meeting its own limit) through one
-non-dominant pole and one zero, less an output conductance that grows with
-the drive, less a current against the output level with a soft floor and
-ceiling. Input, coupling and output capacitances and the quiescent supply
-current complete it. At each corner ``python3 -m eupslew.model`` simulates
-the extracted OTA and bias (output current against differential input at
-0.40, 0.55 and 0.75 V out, the output current across the output range, and
-AC runs with the output held), fits the parameters and runs the whole
-amplifier with the model in the OTA's place. The figures below are that
-run's, next to the transistors of the same bench with the extracted OTA.
+``eupslew_ota``, compiled by OpenVAF (``make model``). The differential
+input reaches a drive curve (the boost of the recycling mirrors on either
+side, each meeting its own limit) through a mirror node. That node follows
+the input with the non-dominant pole near rest and slows as it swings into
+the boost, so the boosted current builds and releases late, as in the
+transistors. A zero passes part of the input straight on. The output
+current is the drive less an output conductance that grows with the drive,
+less a current against the output level with a soft floor and ceiling.
+Input, coupling and output capacitances and the quiescent supply current
+complete it. At each corner ``python3 -m eupslew.model`` simulates the
+extracted OTA and bias (output current against differential input at 0.40,
+0.55 and 0.75 V out, the output current across the output range, AC runs
+and 100 mV input steps with the output held), fits the parameters and runs
+the whole amplifier with the model in the OTA's place. The figures below
+are that run's, next to the transistors of the same bench with the
+extracted OTA.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - gm (model)
-     - Pole (model)
+     - gm, pole, vslow (model)
      - Step, model / extracted
      - Falling slope, model / extracted
      - Rising slope, model / extracted
      - Settling, model / extracted
    * - tt
-     - 451 uS
-     - 18.4 MHz
+     - 451 uS, 18.4 MHz, 24 mV
      - 398.68 / 398.72 mV
-     - 4.45 / 3.86 V/us
-     - 3.84 / 3.65 V/us
-     - 508 / 278 ns
+     - 4.02 / 3.86 V/us
+     - 3.83 / 3.65 V/us
+     - 403 / 278 ns
    * - ss_cold
-     - 443 uS
-     - 20.2 MHz
+     - 443 uS, 20.2 MHz, 28 mV
      - 442.90 / 442.94 mV
-     - 3.88 / 3.79 V/us
-     - 4.14 / 4.08 V/us
-     - 582 / 369 ns
+     - 3.84 / 3.79 V/us
+     - 4.09 / 4.08 V/us
+     - 513 / 369 ns
    * - ss_hot
-     - 393 uS
-     - 14.6 MHz
-     - 441.90 / 441.99 mV
-     - 3.63 / 3.48 V/us
-     - 3.70 / 3.72 V/us
-     - 644 / 551 ns
+     - 393 uS, 14.6 MHz, 38 mV
+     - 441.89 / 441.99 mV
+     - 3.48 / 3.48 V/us
+     - 3.61 / 3.72 V/us
+     - 604 / 551 ns
    * - ff_cold
-     - 520 uS
-     - 22.5 MHz
+     - 520 uS, 22.5 MHz, 18 mV
      - 362.92 / 362.97 mV
-     - 4.85 / 4.07 V/us
-     - 3.64 / 3.74 V/us
-     - 410 / 304 ns
+     - 4.24 / 4.07 V/us
+     - 4.05 / 3.74 V/us
+     - 247 / 304 ns
    * - ff_hot
-     - 462 uS
-     - 15.6 MHz
+     - 462 uS, 15.6 MHz, 24 mV
      - 362.46 / 362.55 mV
-     - 4.48 / 3.67 V/us
-     - 3.67 / 3.91 V/us
-     - 442 / 373 ns
+     - 3.43 / 3.67 V/us
+     - 4.21 / 3.91 V/us
+     - 318 / 373 ns
 
 The charge gain of the model is linear to 0.01 % of the span over ten
 charges from 0.04 to 0.4 pC, and its steps lie within 0.025 % of the span
-of the transistors' at 0.04, 0.2 and 0.4 pC. Its settling is too slow.
-The transistors' boosted mirror releases late after a large step and
-carries the output through the last 100 mV faster than the static curve
-with one pole can (design notes, section 16), so the model must not be
-used for settling figures.
+of the transistors' at 0.04, 0.2 and 0.4 pC. Its slopes lie within
+0.3 V/us of the transistors'. Its 1 mV settling lies within 15 % of the
+transistors' at ss_hot and ff_hot only and is up to 45 % slow at tt,
+because the transistors' boosted mirror carries the output through the
+last 40 mV faster than the model's single mirror node (design notes,
+section 16). The model must not be used for settling figures.
 
 7 Clock generator
 =================

@@ -201,23 +201,23 @@ fast hot transistors with the small MIM.
 16 Settling of the OTA model against the transistors
 ====================================================
 
-The model reproduces the output step of the extracted core within 0.05 %
+The model reproduces the output step of the extracted core within 0.03 %
 of the span at every corner, but its 1 mV settling misses the transistors'
-by more than the 15 % that the row ``model_settle`` allows. At tt the
-transistor step falls from 86 mV to 7 mV of error between 100 ns and 150 ns
-after the excitation edge and then settles with a time constant near
-86 ns. The single-pole model follows that same 86 ns time constant from
-100 mV of error on, so it arrives 230 ns later. Open-loop steps of the
-block (inn 100 mV from vcm and back, output held at 0.55 V, tt) show why:
-the sunk current builds over about 30 ns and, after the input returns,
-stays at 30 to 35 uA for 50 ns before it collapses. The boosted mirror
-releases late and carries the step through the region where the static
-curve gives only 10 uA. Three fits of the dynamics were run at tt against
-the same transistor run:
+by more than the 15 % that the row ``model_settle`` allows at three
+corners. At tt the transistor step falls from 86 mV to 7 mV of error
+between 100 ns and 150 ns after the excitation edge, and then settles with
+a time constant near 86 ns. Over that stretch the differential input falls
+from 21 mV to 1.6 mV while the OTA still delivers 32 uA to 3 uA, up to
+four times what its static curve gives (transistor run of the model bench
+at tt with v(in) saved). Open-loop steps of the block (inn 100 mV from vcm
+and back, output held at 0.55 V, tt) show the same: the sunk current
+builds over about 30 ns and, after the input returns, stays at 30 to
+35 uA for 50 ns before it collapses. The boosted mirror releases late.
+Four fits of the dynamics were run against the same transistor runs:
 
-1. Static drive curve, one non-dominant pole and one zero from the AC run
-   (the model kept): settle error 82.9 % at tt, 57.9 % at ss_cold, 35.1 %
-   at ff_cold, 18.5 % at ff_hot and 16.7 % at ss_hot.
+1. Static drive curve, one non-dominant pole and one zero from the AC run:
+   settle error 82.9 % at tt, 57.9 % at ss_cold, 35.1 % at ff_cold,
+   18.5 % at ff_hot and 16.7 % at ss_hot.
 2. The input reaching the drive curve through a node that slews at a
    fitted rate (1.1 V/us), with the AC pole for small steps: 91.6 % at tt.
    The onset became too slow and the late current too small.
@@ -226,12 +226,18 @@ the same transistor run:
    to the open-loop steps (6.5 % rms): 136.9 % at tt, and 110.7 % with the
    plain mirror's limit left free. The lagging boost slows the small-signal
    tail, which the AC run does not show.
+4. The input reaching the drive curve through a mirror node that follows
+   with the AC pole near rest and slows by 1 + (node/vslow)^2 in the boost,
+   vslow fitted to the open-loop steps (18 to 38 mV, 6.3 % rms at tt). This
+   is the model kept: 45.2 % at tt, 39.1 % at ss_cold, 18.7 % at ff_cold,
+   14.7 % at ff_hot and 9.5 % at ss_hot (model bench, 2026-12-24).
 
-The slopes of the model lie within 0.1 to 0.8 V/us of the transistors',
-and its charge gain and nonlinearity agree (row ``model_step``). The
-settling row stays open with its best figure. A model that fits it needs
-the mirror gate nodes as states of their own, which is more than the
-curve, pole and zero of the present fit.
+The fourth model follows the transistors down to about 40 mV of error, and
+then its mirror node, back near rest, gives the static current while the
+transistors' mirror still carries its boost. A model that meets the row
+at every corner needs the mirror gate nodes as states of their own, each
+with its current, which is more than the drive curve and one node of the
+present fit. The row stays open with its best figure.
 
 17 Model: a time derivative inside the output stage
 ===================================================
