@@ -232,7 +232,7 @@ extracted OTA.
 The charge gain of the model is linear to 0.01 % of the span over ten
 charges from 0.04 to 0.4 pC, and its steps lie within 0.025 % of the span
 of the transistors' at 0.04, 0.2 and 0.4 pC. Its slopes lie within
-0.3 V/us of the transistors'. Its 1 mV settling lies within 15 % of the
+0.32 V/us of the transistors'. Its 1 mV settling lies within 15 % of the
 transistors' at ss_hot and ff_hot only and is up to 45 % slow at tt,
 because the transistors' boosted mirror carries the output through the
 last 40 mV faster than the model's single mirror node (design notes,

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from eupslew import model
 from eupslew.raw import RawError, read_raw
 
 USAGE = "usage: python3 -m eupslew.datasheet SPEC_FOLDER DOC_FOLDER RUN_NAME"
@@ -16,7 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = ROOT / "signoff" / "eupslew.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STEP_CORNERS = ["tt", "ss_hot", "ff_hot"]
-STEP_CYCLE = (7.0e-6, 11.0e-6)      # second cycle of the step bench, clock falling to clock falling
+CLOCK_PERIOD = 4e-6                 # 250 kHz at every corner
+
+# second cycle of the step bench, clock falling to clock falling
+STEP_CYCLE = (model.INITIAL_RESET + CLOCK_PERIOD, model.INITIAL_RESET + 2 * CLOCK_PERIOD)
 
 
 class DatasheetError(Exception):
@@ -103,11 +107,14 @@ def boost_plot(spec, path, run):
 
 
 def model_plot(spec, path, run):
+    """The full-scale cycle of each view of the model bench at tt."""
     folder = spec / "model" / "tt"
     traces = []
-    for name, label, cycle in (("transistors.raw", "extracted", 2), ("model.raw", "model", 9)):
-        start = 3e-6 + cycle * 4e-6
-        traces.append((label, output_window(folder / name, start, start + 2.1e-6)))
+    for name, label, charges in (("transistors.raw", "extracted", model.TRANSISTOR_CHARGES_FC),
+                                 ("model.raw", "model", model.MODEL_CHARGES_FC)):
+        start = model.INITIAL_RESET + charges.index(400) * CLOCK_PERIOD
+        stop = start + 0.5 * CLOCK_PERIOD + 0.1e-6
+        traces.append((label, output_window(folder / name, start, stop)))
     waveform_plot(traces, "Integrate step of 0.4 pC at tt, model and transistors", path,
                   "the model bench", run)
 

@@ -37,7 +37,7 @@ RANGE_DROP     = 0.5       # open-loop gain against its peak at the ends of the 
 
 
 class MeasureError(Exception):
-    """A raw file that cannot be read or a figure that cannot be measured."""
+    """A figure that cannot be measured."""
 
 
 # ------------------------------------------------------------------------------

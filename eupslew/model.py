@@ -178,12 +178,12 @@ def fit_level(vout, current, window):
     def error(values):
         return (level_current(vout, vmid, *values) - current) / scale
 
-    # The knees can lie anywhere in the outer fifths of the sweep, so the fit
+    # The knees can lie anywhere in the outer halves of the sweep, so the fit
     # starts from several of them and keeps the best.
     best = None
-    for floor in np.linspace(vout[0], vout[0] + 0.2 * (vmid - vout[0]) * 5 / 2, 4):
-        for ceiling in np.linspace(vout[-1], vout[-1] - 0.2 * (vout[-1] - vmid) * 5 / 2, 4):
-            start[4], start[7] = min(floor, vmid), max(ceiling, vmid)
+    for floor in np.linspace(vout[0], 0.5 * (vout[0] + vmid), 4):
+        for ceiling in np.linspace(vout[-1], 0.5 * (vout[-1] + vmid), 4):
+            start[4], start[7] = floor, ceiling
             result = least_squares(error, start, bounds=(lower, upper), x_scale="jac",
                                    max_nfev=2000)
             if best is None or result.cost < best.cost:
@@ -260,10 +260,12 @@ def fit_dynamics(frequency, input_out, input_inn, output_out, output_inn, slope)
     omega = 2 * np.pi * frequency
     low = frequency <= frequency[0] * 10
 
-    # Driven inn: the output source takes -Gm and the inn to out coupling
+    # Driven out: the inn source takes the inn to out coupling alone
     cinout = float(np.median(output_inn[low].imag / omega[low]))
     if cinout < 0:
         raise ModelError(f"the inn to out capacitance reads negative ({cinout * 1e15:.3g} fF)")
+
+    # Driven inn: the output source takes -Gm and the same coupling
     measured = -(np.asarray(input_out) - 1j * omega * cinout)
     if np.median(measured[low].real) <= 0:
         raise ModelError("the AC output current has the wrong sign for a driven inn")

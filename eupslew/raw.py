@@ -28,7 +28,7 @@ def vector_key(name):
 
 
 class Plot:
-    """One real plot of a raw file, one column per vector."""
+    """One plot of a raw file, real or complex, one column per vector."""
 
     def __init__(self, source, title, plotname, names, data):
         self.source = source
@@ -160,7 +160,9 @@ def parse_plot(content, position, source):
     if plot.plotname.lower().startswith("transient"):
         if vector_key(names[0]) != "time":
             raise RawError(f"{source}: the transient plot does not start with time")
-        if complex_values or points < 2 or np.any(np.diff(data[:, 0]) < 0):
+        if complex_values:
+            raise RawError(f"{source}: the transient plot is complex")
+        if points < 2 or np.any(np.diff(data[:, 0]) < 0):
             raise RawError(f"{source}: time does not increase through the transient plot")
     return plot, position
 
@@ -211,7 +213,8 @@ def read_values(content, position, points, count, source, complex_values=False):
         else:
             data = table[:, 1:].astype(float)
     except ValueError:
-        bad = next(token for token in table[:, 1:].ravel() if not is_number(token))
+        bad = next(token for token in table[:, 1:].ravel()
+                   if not is_number(token, complex_values))
         raise RawError(f"{source}: non-numeric value '{bad[:30]}' in the ASCII "
                        f"values") from None
     return data, end
@@ -224,9 +227,9 @@ def complex_token(token):
     return complex(float(real), float(imaginary))
 
 
-def is_number(token):
+def is_number(token, complex_values=False):
     try:
-        if "," in token:
+        if complex_values:
             complex_token(token)
         else:
             float(token)

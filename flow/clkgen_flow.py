@@ -317,7 +317,7 @@ def main():
     setup = min(value for (_, min_max, _), value in slacks.items() if min_max == "max")
     hold = min(value for (_, min_max, _), value in slacks.items() if min_max == "min")
     gap = slacks[("fast", "min", GAP_ENDPOINT)]
-    endpoints = len(EXPECTED["max"] | EXPECTED["min"])
+    endpoints = len({endpoint for (_, _, endpoint) in slacks})
 
     print(f"{cells} cells, die {die[0]:g} x {die[1]:g} um, "
           f"{drc} routing and {antenna} antenna violations")

@@ -88,19 +88,16 @@ module eupslew_clkgen_tb;
   // ----------------------------------------------------------------------------
   // Monitors
   // ----------------------------------------------------------------------------
-  always @(phi_rst) begin
+  task automatic number_change(input logic phase, inout int unsigned rise_order,
+                              inout int unsigned fall_order);
     order            = order + 1;
     last_phase_order = order;
-    if (phi_rst === 1'b1) rst_rise_order = order;
-    if (phi_rst === 1'b0) rst_fall_order = order;
-  end
+    if (phase === 1'b1) rise_order = order;
+    if (phase === 1'b0) fall_order = order;
+  endtask
 
-  always @(phi_int) begin
-    order            = order + 1;
-    last_phase_order = order;
-    if (phi_int === 1'b1) int_rise_order = order;
-    if (phi_int === 1'b0) int_fall_order = order;
-  end
+  always @(phi_rst) number_change(phi_rst, rst_rise_order, rst_fall_order);
+  always @(phi_int) number_change(phi_int, int_rise_order, int_fall_order);
 
   // overlap
   always @(phi_rst or phi_int)

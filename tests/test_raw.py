@@ -169,3 +169,14 @@ def test_missing_and_empty_files_fail(tmp_path):
     (tmp_path / "empty.raw").write_bytes(b"")
     with pytest.raises(RawError, match="empty"):
         read_raw(tmp_path / "empty.raw")
+
+
+def test_complex_value_without_imaginary_part_fails(tmp_path):
+    vectors = {"frequency": np.array([1e3, 1e4], dtype=complex),
+               "v(out)": np.array([1 + 0.5j, 0.5 - 0.25j])}
+    text = plot_bytes(vectors, binary=False, plotname="AC Analysis").decode("ascii")
+    path = tmp_path / "ac.raw"
+    path.write_text(text.replace("5.000000000000000e-01,-2.500000000000000e-01",
+                                 "5.000000000000000e-01"))
+    with pytest.raises(RawError, match="non-numeric value '5.000000000000000e-01'"):
+        read_raw(path, "ac")
