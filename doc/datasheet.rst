@@ -116,17 +116,20 @@ ss_cold and ss_hot at 1.08 V, ff_cold and ff_hot at 1.32 V, -20 and 85 C,
 the MIM at the matching end of its range). The OTA and the bias generator
 are simulated from their extracted layouts (capacitance only), while the
 feedback block and the clock generator are simulated from their
-schematics with estimated wire loads. signoff names the netlist of each row
-after the block that is still a schematic, so its column reads "schematic"
-for rows that use the extracted OTA. The model rows judge the Verilog-A
-model against the extracted OTA, and the rows with the netlist
-"configured" come from the clock generator's Icarus bench and its flow.
+schematics with estimated wire loads. signoff records "schematic" for
+every bench that holds one of these schematics, although the OTA and the
+bias generator in it ran from their layouts. The Netlist column therefore
+names the blocks of each row's bench that were extracted and those that
+were simulated from their schematics (ota, bias, fb and clkgen stand for
+eupslew_ota, eupslew_bias, eupslew_fb and eupslew_clkgen). The model rows
+judge the Verilog-A model against the extracted OTA and bias, and the rows
+with the netlist "configured" come from the clock generator's Icarus bench
+and its flow.
 
 .. include:: results/characteristics.rst
 
-The row ``model_settle`` is not met. The model's settling lies 9.5 to
-45 % from the extracted transistors' (section 6), and the row stands in
-the pending list.
+The row ``model_settle`` is not met at three corners (section 6), and the
+row stands in the pending list.
 The stretch rows gate nothing. The peak slopes miss the 4 V/us stretch
 (3.48 V/us falling at ss_hot), and the settling meets the 0.8 us stretch.
 
@@ -171,72 +174,85 @@ settles within 200 ns.
 6 Behavioural model
 ===================
 
-``model/eupslew_ota.va`` is a Verilog-A model of the OTA with the ports of
-``eupslew_ota``, compiled by OpenVAF (``make model``). The differential
-input reaches a drive curve (the boost of the recycling mirrors on either
-side, each meeting its own limit) through a mirror node. That node follows
-the input with the non-dominant pole near rest and slows as it swings into
-the boost, so the boosted current builds and releases late, as in the
-transistors. A zero passes part of the input straight on. The output
-current is the drive less an output conductance that grows with the drive,
-less a current against the output level with a soft floor and ceiling.
-Input, coupling and output capacitances and the quiescent supply current
-complete it. At each corner ``python3 -m eupslew.model`` simulates the
-extracted OTA and bias (output current against differential input at 0.40,
-0.55 and 0.75 V out, the output current across the output range, AC runs
-and 100 mV input steps with the output held), fits the parameters and runs
-the whole amplifier with the model in the OTA's place. The figures below
-are that run's, next to the transistors of the same bench with the
-extracted OTA.
+``model/eupslew_ota.va`` is a Verilog-A model of the OTA, compiled by
+OpenVAF (``make model``). Its nodes are the OTA's own inner nets, so it
+builds and releases the mirror boost as the transistors do. The module
+``eupslew_ota_va`` has the nine ports of ``eupslew_ota`` followed by the
+eight inner nets g3, g4, n3, n4, x1, x2, y1 and tail. A wrapper subcircuit
+with the ports of ``eupslew_ota`` (``MODEL_CELL`` in ``eupslew/model.py``)
+keeps the inner nets as its own nets, under the names that the OTA's layout
+gives them. It loads the same bias generator as the transistors.
+
+Every device is one line of the module. With F(x) = ln(1 + e^x)^2 and the
+thermal voltage U, a channel of specific current I_s, threshold V_t and
+slope factor n carries
+
+   I = I_s [F((V_p - V_S) / 2U) - F((V_p - V_D) / 2U)],   V_p = (V_G - V_t) / n
+
+with its levels taken from vss for NMOS and from vdd for PMOS devices. The
+devices are the following.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - gm, pole, vslow (model)
-     - Step, model / extracted
-     - Falling slope, model / extracted
-     - Rising slope, model / extracted
-     - Settling, model / extracted
-   * - tt
-     - 451 uS, 18.4 MHz, 24 mV
-     - 398.68 / 398.72 mV
-     - 4.02 / 3.86 V/us
-     - 3.83 / 3.65 V/us
-     - 403 / 278 ns
-   * - ss_cold
-     - 443 uS, 20.2 MHz, 28 mV
-     - 442.90 / 442.94 mV
-     - 3.84 / 3.79 V/us
-     - 4.09 / 4.08 V/us
-     - 513 / 369 ns
-   * - ss_hot
-     - 393 uS, 14.6 MHz, 38 mV
-     - 441.89 / 441.99 mV
-     - 3.48 / 3.48 V/us
-     - 3.61 / 3.72 V/us
-     - 604 / 551 ns
-   * - ff_cold
-     - 520 uS, 22.5 MHz, 18 mV
-     - 362.92 / 362.97 mV
-     - 4.24 / 4.07 V/us
-     - 4.05 / 3.74 V/us
-     - 247 / 304 ns
-   * - ff_hot
-     - 462 uS, 15.6 MHz, 24 mV
-     - 362.46 / 362.55 mV
-     - 3.43 / 3.67 V/us
-     - 4.21 / 3.91 V/us
-     - 318 / 373 ns
+   * - Devices
+     - Law
+   * - M1A, M1B, M2A, M2B
+     - channel with the threshold lowered by DIBL times V_DS, sources on
+       the tail node; offset added to inp
+   * - MT
+     - itail + gtail (V_tail - vtail_rest)
+   * - M3B, M4B under M3C, M4C
+     - two channels in series through n3 and n4, the cascodes' gates at
+       vrep
+   * - M3A, M4A
+     - channel from vdd to x2 and x1, triode included
+   * - M5, M6
+     - channel at vcp; M6 in saturation
+   * - M9, M10
+     - channel with its drain at y1, bending over towards a limit where M9
+       and M10 leave saturation
+   * - output
+     - M6 less M10, less an output conductance that grows with the drive,
+       plus the output current at rest against the output level with a
+       soft floor and ceiling
 
-The charge gain of the model is linear to 0.01 % of the span over ten
-charges from 0.04 to 0.4 pC, and its steps lie within 0.025 % of the span
-of the transistors' at 0.04, 0.2 and 0.4 pC. Its slopes lie within
-0.32 V/us of the transistors'. Its 1 mV settling lies within 15 % of the
-transistors' at ss_hot and ff_hot only and is up to 45 % slow at tt,
-because the transistors' boosted mirror carries the output through the
-last 40 mV faster than the model's single mirror node (design notes,
-section 16). The model must not be used for settling figures.
+The capacitances are the mirror gates' (a floor that steps up as the mirror
+devices invert), the couplings of x1 into g4 and x2 into g3 (stepping up as
+M3A and M4A enter triode), of x1 and x2 into vcp (stepping up as the
+cascodes invert), of n3 and n4 and of g3 and g4 into vrep, and constant
+ones for n3, n4, x1, x2, y1, the tail, both inputs and the output.
+
+At each corner ``python3 -m eupslew.model`` characterises the extracted OTA
+and bias generator in three decks. The free deck gives the rest levels, the
+output sweep, the transfer at three output levels, two AC runs with the
+output held and the input steps of 100 mV. The forced deck sweeps g4 with
+the inn half of the pair off and g3 held off, which gives the mirror input
+stack, the mirror output, the cascode and the NMOS mirror from one sweep,
+and sweeps the input and the drain of M2A with both gates held, which gives
+the pair. The held deck holds every inner net and bias net with voltage
+sources and reads the capacitance of each net and its couplings from AC
+runs, at rest and at ten gate levels where the OTA puts the nets. Each law
+is fitted on its own data. The fitted model then runs the free deck and
+must meet the transistors' transfer within 10 %, their transconductance up
+to 30 MHz within 15 % and their step current within 6 % rms, or the bench
+fails. Last, the amplifier runs with the model in the OTA's place (ten
+charges from 0.04 to 0.4 pC) and with the transistors (three charges).
+
+.. include:: results/model.rst
+
+The model's steps lie within 0.02 % of the span of the transistors', and
+its charge gain is linear to 0.01 % of the span. Its settling meets the
+15 % of the row ``model_settle`` at ss_hot and ff_hot only. At tt it
+settles late, and at the cold corners early, because it undershoots by
+about 1 to 3 mV where the transistors undershoot by 6.6 to 8.7 mV (design
+notes, sections 21 and 22). The model must not be used for settling
+figures. The curve below shows the error of the 0.4 pC step in both views.
+
+.. figure:: settle_error.png
+
+   Error of the 0.4 pC step against its settled level at tt, ss_cold and
+   ff_hot, model dashed and extracted transistors solid.
 
 7 Clock generator
 =================

@@ -236,8 +236,10 @@ The fourth model follows the transistors down to about 40 mV of error, and
 then its mirror node, back near rest, gives the static current while the
 transistors' mirror still carries its boost. A model that meets the row
 at every corner needs the mirror gate nodes as states of their own, each
-with its current, which is more than the drive curve and one node of the
-present fit. The row stays open with its best figure.
+with its current, which is more than the drive curve and one node of this
+fit. The model was then rebuilt around the OTA's inner nets (section 22).
+That model follows the transistors far closer at rest and in the slew, but
+its settling still misses the row at three corners.
 
 17 Model: a time derivative inside the output stage
 ===================================================
@@ -287,3 +289,95 @@ supply pin. A delay constraint from the output of the phi_int driver also
 stopped every path through that pin, so clk to phi_int went untimed with no
 warning. Both chains now start at the first delay cell, and the bench
 checks the set of six constrained endpoints.
+
+21 Late release of the boosted mirror
+=====================================
+
+At the cold corners the transistors' integrate step passes its settled
+level and comes back: by 6.55 mV at ss_cold and 8.67 mV at ff_cold, about
+150 to 180 ns after the excitation edge, and by under 0.02 mV at the other
+corners (model bench, transistor view). At ff_cold the output crosses the
+settled level near 125 ns and spends until 304 ns returning from the
+undershoot, so the undershoot, not the linear tail, sets the settling
+there. Probes of the inner nets in the same step show how the boost
+outlives the input. When the input is back within 2 mV, g4 is still 9 to
+36 mV from rest and y1 16 to 57 mV. Runs of the transistor step with one
+bias net held by an ideal source at its rest level (tt, outside the
+configured benches) show that the bias lines take part. With vrep held the
+settling grows from 278 ns to 319 ns, because the release kicks vrep by
+2 to 3 mV and M3C and M4C answer it. With vcp held it falls to 272 ns.
+vcp dips by 11 to 14 mV while the folding nodes recover, which lowers x1
+and lets M4A, deep in triode during the boost, carry more current for a
+while. The mirror gate's own capacitance also grows as the boost takes
+M4A into triode: its coupling to x1 rises from 26 fF at rest to 324 fF.
+
+22 Model with the OTA's inner nets as states
+============================================
+
+The model of section 16 left the row ``model_settle`` open. It was rebuilt
+with the OTA's inner nets (g3, g4, n3, n4, x1, x2, y1 and the tail) as
+nodes of the Verilog-A module, one line a device, each device an EKV law
+fitted at the corner from block simulations with inner nets forced
+(datasheet, section 6). The attempts are recorded below with the settle
+error at tt, ss_cold, ss_hot, ff_cold and ff_hot in that order. Figures
+marked "two cycles" come from amplifier runs of a 0.4 pC and a 0.04 pC
+packet outside the configured bench, on the fit of the bench's own decks,
+against the transistor figure of the model bench.
+
+1. Device laws with the gate capacitance read with g4 forced and its
+   neighbours free, and the couplings of the stack cascodes to vrep:
+   40.9 % at tt (two cycles, tt only; 48.6 % without the vrep couplings).
+   The model released g4 about 10 ns early in every run.
+2. As 1, with constant capacitors from the folding nodes and the tail to
+   vcp and vbn: 70.3 % at tt (two cycles). A collapsed x2 turns M6 off, so
+   a constant capacitor kicked vcp by 60 mV where the transistors move it
+   by 2 mV. Dropped.
+3. Every inner net and bias net held in the AC runs, so that no bias line
+   answers during the reading. Held this way the gate capacitance at rest
+   reads 482 fF against 376 fF with the bias nets free, because vrep
+   follows g4 at low frequency through M4C and hides about a fifth of the
+   gate's charge. The coupling of x1 into g4 is taken at ten gate levels
+   as a capacitance that steps up with the drain-over-gate voltage (M4A
+   entering triode): 33.7, 13.4, 3.1, 57.1 and 10.9 % (two cycles).
+4. As 3, with the cascodes' gate charge coupling x1 and x2 to vcp, a
+   capacitance that steps up as each cascode inverts, so that a collapsed
+   folding node lets go of vcp: 32.1, 41.5, 2.9, 44.9 and 11.4 %
+   (``signoff sim signoff/eupslew.toml model`` at the five corners,
+   2026-12-24). vcp now dips by 11 to 14 mV as in the transistors.
+5. As 4, with three faults of the fit mended: the sink current of the
+   mirror sweep is taken against the sweep's own end with every branch
+   off (the fitted rest current still held the rest drive, which moved the
+   NMOS mirror law by 28 mV), the gate capacitance is read at each level
+   with every other net held (n4 had taken part of the gate's current),
+   and the gate's capacitance is one step, as the held readings show. The
+   model's check against the transistors improved to 7.4 % of the transfer
+   curves, 7 % of the transconductance up to 30 MHz and 2.8 % rms of the
+   step current at the worst corner: 30.8, 20.0, 5.3, 55.8 and 9.9 %
+   (two cycles). This is the model kept; the figures of the configured
+   run are in the datasheet.
+
+A sixth run added M2A swept with the input of a slew to the pair's fit:
+29.0, 33.4, 3.6, 56.9 and 11.7 % (two cycles), not kept. The model meets
+the row at ss_hot and ff_hot. At tt it settles late, and at ss_cold and
+ff_cold early, because it undershoots by 0.5 to 3 mV where the transistors
+undershoot by 6.6 to 8.7 mV. Each attempt found a real mechanism of the
+late release, and each moved the model towards the transistors at rest,
+in the open-loop steps and through the slew, yet the last millivolts at
+the cold corners turn on a current balance at g4 of a few hundred
+nanoamperes in 2 uA. With every device law within 1 % of its sweeps, what
+is left is the large-signal charge of the mirror devices, which the
+quasi-static capacitances of the model do not hold. One run with the gate
+capacitance of attempt 1 scaled by 1.6 met tt (3.3 %) but undershot by
+2.3 mV where the transistors do not, so no fixed scale stands in for it.
+The row stays in ``signoff/pending`` with its best figure.
+
+23 Kit PCell library lost in parallel layout builds
+===================================================
+
+A full sign-off run failed the layout fault ``tie_row_removed_rules`` with
+"the kit has no PCell nmos". The two layout faults of the OTA build their
+copies at the same time, and the kit's PCell library writes a preprocessed
+module under a fixed name in the temporary folder while it loads and
+deletes it afterwards, so one KLayout run removed the file that the other
+was about to import. ``make gds`` now gives each KLayout run a temporary
+folder of its own through TMPDIR.

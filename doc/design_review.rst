@@ -327,3 +327,59 @@ the clock generator's logic cover.
        ``tie_row_removed_rules`` (row ``tie_distance`` of
        ``layout/rules.py``) in ``signoff/eupslew_ota.toml``.
      - covered
+
+6 Findings on the model and the netlist labels
+==============================================
+
+The model bench's waveforms were read at tt, at a slow 1.32 V -20 C point
+and at a fast 1.08 V 85 C point with the small MIM, together with the OTA's
+inner nets probed in the same step (W1 to W3). W4 to W6 concern the drawn
+clock generator and the macro, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - serious
+     - After the slew the model with one lagging mirror node is left with
+       four times the transistors' error (10.1 mV against 2.5 mV at 200 ns
+       at tt), and it never undershoots, while the transistors undershoot
+       by 6.6 mV at ss_cold and 8.7 mV at ff_cold. When the input is back
+       within 1.5 mV the mirror gate g4 is still 10 to 39 mV and the NMOS
+       mirror gate y1 18 to 61 mV from rest.
+     - The model is rebuilt with the OTA's inner nets as states (g3, g4,
+       n3, n4, x1, x2, y1 and the tail), each device law and capacitance
+       fitted at the corner, and its couplings to the bias nets vrep and
+       vcp (design notes, sections 21 and 22). The step bench and the model
+       bench print the integrate undershoot of both views.
+     - Row ``model_settle`` at five corners; the model bench at every
+       crossing (``make crossings``); figure ``undershoot_mv``.
+     - open
+   * - W2
+     - serious
+     - The fit stopped at an intermediate supply and temperature (the
+       transfer fit missed by 25178%), because it had only run at the five
+       locked corners.
+     - Each device law is fitted on its own from forced-node sweeps, with
+       starting values read from the data. Two intermediate points, ss_mid
+       (1.14 V, 10 C) and ff_mid (1.26 V, 55 C), join the crossings.
+     - Model bench at the crossings, ``doc/results/crossings.md``.
+     - covered
+   * - W3
+     - minor
+     - The characteristics table and the README say "schematic" for rows
+       that ran on the extracted OTA and bias generator, because signoff
+       names a run after its least-drawn block.
+     - The datasheet generator names the blocks of each row's bench that
+       ran extracted and those that ran from their schematics, from the
+       configuration's layout keys.
+     - Datasheet table ``doc/results/characteristics.rst``; tests of the
+       labels in ``tests/test_datasheet.py``.
+     - covered

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from eupslew import model
+from eupslew.measure import (MeasureError, checked_cycles, find_edges, measuring,
+                             microseconds, step_levels, window)
 from eupslew.raw import RawError, read_raw
 
 USAGE = "usage: python3 -m eupslew.datasheet SPEC_FOLDER DOC_FOLDER RUN_NAME"
@@ -17,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = ROOT / "signoff" / "eupslew.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STEP_CORNERS = ["tt", "ss_hot", "ff_hot"]
+ERROR_CORNERS = ["tt", "ss_cold", "ff_hot"]
 CLOCK_PERIOD = 4e-6                 # 250 kHz at every corner
 
 # second cycle of the step bench, clock falling to clock falling
@@ -119,6 +123,143 @@ def model_plot(spec, path, run):
                   "the model bench", run)
 
 
+def settle_error(path, charges, charge=400):
+    """|out - settled level| of the given charge's cycle of a model bench run, in V.
+
+    Returned against time from the excitation edge, in s, up to the end of the
+    integrate phase. Edges and settled level follow the step measurement.
+    """
+    plot = read_raw(path)
+    with measuring(plot):
+        cycles = checked_cycles(find_edges(plot, "v(mark)"), len(charges))
+        if len(cycles) != len(charges):
+            raise MeasureError(f"found {len(cycles)} cycles with an excitation for "
+                               f"{len(charges)} charges")
+        cycle = cycles[charges.index(charge)]
+        time, out = plot.time, plot.vector("v(out)")
+        settled = step_levels(time, out, cycle)[1]
+        moments, levels = window(time, out, cycle.excitation, cycle.int_fall,
+                                 f"integrate phase at {microseconds(cycle.int_rise)}")
+    return moments - cycle.excitation, np.abs(levels - settled)
+
+
+def settle_error_plot(spec, path, run):
+    fig, axis = figure()
+    for index, corner in enumerate(ERROR_CORNERS):
+        folder = spec / "model" / corner
+        for name, label, charges, style in (
+                ("model.raw", "model", model.MODEL_CHARGES_FC, "--"),
+                ("transistors.raw", "extracted", model.TRANSISTOR_CHARGES_FC, "-")):
+            moments, error = settle_error(folder / name, charges)
+            axis.plot(moments * 1e9, error * 1e3, style, color=f"C{index}", linewidth=1.2,
+                      label=f"{corner}, {label}")
+    axis.axhline(1.0, color="black", linewidth=0.8)
+    axis.set_yscale("log")
+    axis.set_ylim(0.01, 1000)
+    axis.set_xlim(0, 1500)
+    axis.set_xlabel("time from the excitation edge (ns)")
+    axis.set_ylabel("|out - settled level| (mV)")
+    axis.set_title("Settling error of the 0.4 pC step, model and transistors")
+    axis.grid(True, alpha=0.3)
+    axis.legend(ncol=3, fontsize="small")
+    save(fig, path, "the model bench", run)
+
+
+# ------------------------------------------------------------------------------
+# Netlist of each row
+# ------------------------------------------------------------------------------
+
+def deck_lines(path, title=True):
+    """Lines of a deck with its own includes read in and continuation lines joined."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines[1:] if title else lines:
+        line = re.split(r"\s\$\s|;", line)[0].strip()
+        words = line.split()
+        if words and words[0].lower().startswith(".inc"):
+            # Kit files are named through the environment and place no cell of ours.
+            name = words[1].strip("'\"")
+            if "$" not in name:
+                yield from deck_lines(path.parent / name, title=False)
+        elif words and not words[0].startswith("*"):
+            yield line
+
+
+def deck_cells(path, library):
+    """Cells of the library that a deck places, through its includes and subcircuits."""
+    placed, inside = {}, ""
+    for line in deck_lines(path):
+        words = [word.lower() for word in line.split()
+                 if "=" not in word and word.lower() != "params:"]
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+        elif words[0] == ".ends":
+            inside = ""
+        elif words[0].startswith("x"):
+            placed.setdefault(inside, set()).add(words[-1])
+
+    found, pending = set(), [""]
+    while pending:
+        for name in placed.get(pending.pop(), ()):
+            if name not in found:
+                found.add(name)
+                pending.append(name)
+    return [cell for cell in library if cell.lower() in found]
+
+
+def bench_blocks():
+    """Extracted and schematic cells of each bench of the configuration."""
+    with open(CONFIGURATION, "rb") as stream:
+        configuration = tomllib.load(stream)
+    library = configuration["library"]["cells"]
+    layouts = {cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")}
+    blocks = {}
+    for bench in configuration.get("bench", []):
+        if "deck" in bench:
+            cells = deck_cells(ROOT / bench["deck"], library)
+        else:
+            cells = [cell for cell in library if cell in bench.get("cell", [])]
+        blocks[bench["name"]] = ([cell for cell in cells if cell in layouts],
+                                 [cell for cell in cells if cell not in layouts])
+    return blocks
+
+
+def block_names(cells):
+    names = [cell.split("_", 1)[-1] for cell in cells]
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+
+
+def netlist_label(row, recorded, blocks):
+    """The netlist a row ran on, named by its extracted and its schematic blocks.
+
+    signoff records "schematic" for a bench that holds any cell without a layout,
+    and "configured" for one whose cells all come from their layouts, or that
+    simulates none of them (the Icarus bench and the flow).
+    """
+    bench = row["figure"].split(".")[0]
+    extracted, plain = blocks.get(bench, ([], []))
+    if not extracted and not plain:
+        return recorded
+    if (recorded == "schematic") != bool(plain):
+        raise DatasheetError(f"row {row['name']} ran on the netlist '{recorded}', but bench "
+                             f"{bench} holds the extracted cells {extracted or 'none'} and the "
+                             f"schematic cells {plain or 'none'}")
+    if bench == "model":
+        return "model against " + (f"extracted {block_names(extracted)}" if extracted
+                                   else "schematic")
+    parts = []
+    if extracted:
+        parts.append(f"{block_names(extracted)} extracted")
+    if plain:
+        parts.append(f"{block_names(plain)} schematic")
+    return ", ".join(parts)
+
+
 # ------------------------------------------------------------------------------
 # Characteristics table
 # ------------------------------------------------------------------------------
@@ -142,6 +283,7 @@ def limit_text(row):
 
 
 def characteristics(values_path, run):
+    blocks = bench_blocks()
     values = {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -160,13 +302,94 @@ def characteristics(values_path, run):
             typical = [float(record["value"]) for record in records if record["where"] == "tt"]
             least, greatest = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
             middle = f"{typical[0]:.4g}" if len(typical) == 1 else "-"
-            netlist = ", ".join(sorted({record["netlist"] for record in records}))
+            netlist = "; ".join(sorted({netlist_label(row, record["netlist"], blocks)
+                                        for record in records}))
         else:
             least = middle = greatest = "not measured"
             netlist = "-"
         lines += [f"   * - {row['name']}", f"     - {source}", f"     - {limit_text(row)}",
                   f"     - {least}", f"     - {middle}", f"     - {greatest}",
                   f"     - {row.get('unit', '')}", f"     - {netlist}"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Model tables
+# ------------------------------------------------------------------------------
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Fitted values shown, as the model bench prints them
+FIT_COLUMNS = [("fit_itail_ua", "itail (uA)"), ("fit_n_pair", "n of the pair"),
+               ("fit_dibl_pair_mv_per_v", "DIBL (mV/V)"), ("fit_cgate_ff", "cgate (fF)"),
+               ("fit_cgate_on_ff", "cgate_on (fF)"), ("fit_cgate_triode_ff", "cgate_triode (fF)"),
+               ("fit_crep_source_ff", "crep_source (fF)"), ("fit_cfold_ff", "cfold (fF)"),
+               ("fit_cnmirror_ff", "cnmirror (fF)"), ("fit_gout_ns", "gout (nS)")]
+
+# Model against transistors, as pairs of printed figures
+ACCURACY_COLUMNS = [("step", "step_model_mv", "step_transistor_mv", "{:.2f}", "mV"),
+                    ("falling slope", "slope_fall_model_vus", "slope_fall_transistor_vus",
+                     "{:.2f}", "V/us"),
+                    ("rising slope", "slope_rise_model_vus", "slope_rise_transistor_vus",
+                     "{:.2f}", "V/us"),
+                    ("undershoot", "undershoot_model_mv", "undershoot_transistor_mv",
+                     "{:.2f}", "mV"),
+                    ("settling", "settle_model_ns", "settle_transistor_ns", "{:.0f}", "ns")]
+
+
+def bench_figures(path):
+    """Figures printed by a command bench, one "name = number" a line."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: unreadable figure line: {line.strip()}") from None
+    return found
+
+
+def figure_of(found, name, corner):
+    if name not in found:
+        raise DatasheetError(f"the model bench at {corner} printed no {name}")
+    return found[name]
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def model_tables(spec, run):
+    """Fitted values and accuracy of the model at the five corners, as reST."""
+    figures = {corner: bench_figures(spec / "model" / corner / "command.log")
+               for corner in CORNERS}
+    fitted = [[label] + [f"{figure_of(figures[corner], name, corner):.4g}"
+                         for corner in CORNERS] for name, label in FIT_COLUMNS]
+    accuracy = []
+    for corner in CORNERS:
+        row = [corner]
+        for _, model_name, transistor_name, text, _ in ACCURACY_COLUMNS:
+            row.append(text.format(figure_of(figures[corner], model_name, corner)) + " / "
+                       + text.format(figure_of(figures[corner], transistor_name, corner)))
+        row.append(f"{figure_of(figures[corner], 'settle_error_pct', corner):.1f}")
+        accuracy.append(row)
+    lines = [f"Generated by ``python3 -m eupslew.datasheet`` from the model bench of {run}.",
+             "", "Fitted values of the model at each corner:", ""]
+    lines += list_table(["Parameter"] + CORNERS, fitted)
+    lines += ["", "The model against the extracted OTA and bias generator in the same "
+              "bench, model / transistors:", ""]
+    lines += list_table(["Corner"] + [f"{label} ({unit})"
+                                      for label, _, _, _, unit in ACCURACY_COLUMNS]
+                        + ["settle error (%)"], accuracy)
     return "\n".join(lines) + "\n"
 
 
@@ -186,11 +409,13 @@ def main(argv=None):
             raise DatasheetError(f"{values} is missing; run the sign-off first")
         (doc / "results").mkdir(parents=True, exist_ok=True)
         (doc / "results" / "characteristics.rst").write_text(characteristics(values, run))
+        (doc / "results" / "model.rst").write_text(model_tables(spec, run))
         step_plot(spec, doc / "step_corners.png", run)
         loop_plot(spec, doc / "loop_gain.png", run)
         boost_plot(spec, doc / "boost_current.png", run)
         model_plot(spec, doc / "model_step.png", run)
-    except (DatasheetError, RawError, KeyError) as error:
+        settle_error_plot(spec, doc / "settle_error.png", run)
+    except (DatasheetError, MeasureError, RawError, KeyError) as error:
         print(f"eupslew.datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -324,6 +324,7 @@ def measure_step(plot):
         "overshoot_mv":   1e3 * max(result["overshoot"] for result in results),
         "ceiling_v":      ceiling,
         "headroom_mv":    1e3 * (ceiling - max(result["peak"] for result in results)),
+        "undershoot_mv":  1e3 * max(result["undershoot"] for result in results),
     }
 
 
@@ -356,7 +357,7 @@ def initial_level(time, out, edges, cycles):
 
 
 def cycle_figures(time, out, cycle, initial):
-    """Step, settling, slopes, reset error and timing of one integrate and reset cycle, in SI units."""
+    """Step, undershoot, settling, slopes, reset error and timing of one cycle, in SI units."""
     what = f"integrate phase at {microseconds(cycle.int_rise)}"
 
     # Integrate step
@@ -396,6 +397,7 @@ def cycle_figures(time, out, cycle, initial):
     return {
         "step":        span,
         "low":         low,
+        "undershoot":  max(settled - low, 0.0),
         "settle":      settle,
         "slope_fall":  slope_fall,
         "slope_rise":  slope_rise,

@@ -1,19 +1,22 @@
 # ==============================================================================
-# model.py  OTA model fit from block simulations, and the model bench
+# model.py  OTA model bench: characterisation, fit, check and amplifier runs
 # ==============================================================================
 
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from eupslew.measure import (MeasureError, checked_cycles, cycle_figures, find_edges,
                              format_figure, initial_level, measuring)
+from eupslew.model_fit import (AC_LEVEL, AC_RESIDUAL, BIAS_NETS, CHECK_BAND, EDGE,
+                               GATE_HEADROOM, GATE_LOWEST, GATE_OFF, INNER_NETS, RANGE_MARGIN,
+                               STEP_HOLD, STEP_INPUTS, STEP_RESIDUAL, TRANSFER_LEVELS,
+                               TRANSFER_REACH, TRANSFER_RESIDUAL, ModelError, fit_folder,
+                               held_levels, rest_levels, sweep)
 from eupslew.raw import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,374 +34,81 @@ SPAN               = 0.4        # V, the specified output step
 INITIAL_RESET      = 3e-6
 EXCITATION_DELAY   = 50e-9      # after the clock falls
 EXCITATION_HOLD    = 1e-6       # after the clock rises, inside the reset phase
-EDGE               = 2e-9
-
-# Characterisation
-TRANSFER_LEVELS    = [0.40, 0.55, 0.75]     # output levels of the transfer sweeps (V)
-TRANSFER_REACH     = 0.30                   # differential input either side of zero (V)
-AC_LEVEL           = 0.55                   # output level of the AC runs (V)
-RANGE_MARGIN       = 0.05                   # output sweep stops this far inside the rails (V)
-FIT_BAND           = 30e6                   # highest frequency of the pole and zero fit (Hz)
-STEP_INPUTS        = [0.1, -0.1]            # steps of inn from vcm in the transient run (V)
-STEP_HOLD          = 400e-9                 # each step and each return held this long (s)
-STEP_GRID          = 0.1e-9                 # integration step of the mirror node (s)
-OUTPUT_BELOW       = 0.50                   # the output range used, below vcm (V)
-OUTPUT_ABOVE       = 0.10                   # and above it (V)
-RANGE_CURRENT      = 1e-6                   # output sweep points this far from the middle's current are not fitted (A)
-SMOOTHING          = 1e-9                   # rounds the magnitude of the drive at zero (A)
-ROUNDING_INPUT     = 1e-9                   # rounds the powers of the input at zero (V)
-ROUNDING_CURRENT   = 1e-15                  # rounds the powers of the drive at zero (A)
-
-# Fit acceptance: largest residual against the largest current of the curve
-TRANSFER_RESIDUAL  = 0.05
-OUTPUT_RESIDUAL    = 0.05
-DYNAMIC_RESIDUAL   = 0.10
-STEP_RESIDUAL      = 0.10                   # rms, against the largest current of the step run
-
-
-class ModelError(Exception):
-    """A characterisation that cannot be fitted or a bench run that cannot be measured."""
 
 
 # ------------------------------------------------------------------------------
-# Model equations, as in model/eupslew_ota.va
+# Characterisation runs
 # ------------------------------------------------------------------------------
 
-@dataclass
-class Parameters:
-    gm:            float
-    isource:       float
-    isink:         float
-    vboost_source: float
-    vboost_sink:   float
-    boost_power:   float
-    sharpness:     float
-    gtail:         float
-    voffset:       float
-    gdrive:        float
-    vmid:          float
-    imid:          float
-    gout:          float
-    gout_slope:    float
-    gfloor:        float
-    vfloor:        float
-    sfloor:        float
-    gceiling:      float
-    vceiling:      float
-    sceiling:      float
-    cin:           float
-    cinout:        float
-    cout:          float
-    fpole:         float
-    fzero:         float
-    vslow:         float
-    iquiescent:    float
+# Both decks run on the extracted OTA and, for the check, on the fitted model,
+# which names its inner nets as the OTA's layout does.
+MODEL_CELL = """.subckt eupslew_ota_model vdd vss inp inn out vbn vcn vcp vrep
+nota vdd vss inp inn out vbn vcn vcp vrep g3 g4 n3 n4 x1 x2 y1 tail ota_fit
+.ends eupslew_ota_model
+"""
 
-    def card(self, name="ota_fit"):
-        """ngspice .model line of the compiled Verilog-A module."""
-        values = " ".join(f"{field.name}={getattr(self, field.name):.6g}"
-                          for field in fields(self))
-        return (f".model {name} eupslew_ota_va "
-                f"smoothing={SMOOTHING:g} rounding_input={ROUNDING_INPUT:g} "
-                f"rounding_current={ROUNDING_CURRENT:g} {values}")
-
-
-def drive_current(vid, gm, isource, isink, vboost_source, vboost_sink, boost_power, sharpness,
-                  gtail, voffset):
-    """Output current for a differential input, positive when sourced into out."""
-    x = np.asarray(vid, dtype=float) - voffset
-    limit = np.where(x >= 0, isource, isink)
-    vboost = np.where(x >= 0, vboost_source, vboost_sink)
-    boosted = gm * x * (1 + (np.sqrt(x ** 2 + ROUNDING_INPUT ** 2) / vboost) ** boost_power)
-    saturation = (np.sqrt(boosted ** 2 + ROUNDING_CURRENT ** 2) / limit) ** sharpness
-    return boosted / (1 + saturation) ** (1 / sharpness) + gtail * x
-
-
-def output_drive(drive, vout, vmid, gdrive):
-    """Drive current at the output, less the output conductance that grows with it."""
-    drive = np.asarray(drive, dtype=float)
-    magnitude = np.sqrt(drive ** 2 + SMOOTHING ** 2)
-    return drive - gdrive * magnitude * (np.asarray(vout, dtype=float) - vmid)
-
-
-def level_current(vout, vmid, imid, gout, gout_slope, gfloor, vfloor, sfloor, gceiling,
-                  vceiling, sceiling):
-    """Output current with no input against the output level, positive when sourced."""
-    v = np.asarray(vout, dtype=float)
-    return (imid - (gout + 0.5 * gout_slope * (v - vmid)) * (v - vmid)
-            + gfloor * sfloor * np.logaddexp(0, (vfloor - v) / sfloor)
-            - gceiling * sceiling * np.logaddexp(0, (v - vceiling) / sceiling))
-
-
-def transconductance(frequency, gm, fpole, fzero):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return gm * (1 + s / (2 * np.pi * fzero)) / (1 + s / (2 * np.pi * fpole))
-
-
-# ------------------------------------------------------------------------------
-# Fits
-# ------------------------------------------------------------------------------
-
-DRIVE_NAMES = ["gm", "isource", "isink", "vboost_source", "vboost_sink", "boost_power",
-               "sharpness", "gtail", "voffset"]
-LEVEL_NAMES = ["imid", "gout", "gout_slope", "gfloor", "vfloor", "sfloor", "gceiling",
-               "vceiling", "sceiling"]
-
-
-def residual_share(measured, fitted):
-    return float(np.max(np.abs(measured - fitted)) / np.max(np.abs(measured)))
-
-
-def fit_level(vout, current, window):
-    """Output current against output level at zero input, floor and ceiling included.
-
-    The fit is judged inside window, the output levels that the amplifier uses.
-    """
-    vout, current = np.asarray(vout, float), np.asarray(current, float)
-    if vout.size < 20 or not np.all(np.diff(vout) > 0):
-        raise ModelError("the output sweep must rise through at least 20 points")
-    if not current[0] > 0 > current[-1]:
-        raise ModelError(f"the output current does not fall from sourced to sunk across the "
-                         f"output range ({current[0] * 1e9:.1f} nA to {current[-1] * 1e9:.1f} nA)")
-
-    vmid = 0.5 * (vout[0] + vout[-1])
-    inside = np.abs(current - np.interp(vmid, vout, current)) <= RANGE_CURRENT
-    vout, current = vout[inside], current[inside]
-    middle = np.abs(vout - vmid) <= 0.25 * (vout[-1] - vout[0])
-    slope, intercept = np.polyfit(vout[middle] - vmid, current[middle], 1)
-    if slope >= 0:
-        raise ModelError(f"the output conductance is not positive ({-slope * 1e6:.3g} uS)")
-
-    start = [intercept, -slope, 0.0, -20 * slope, vout[0] + 0.1, 0.05, -20 * slope,
-             vout[-1] - 0.1, 0.05]
-    lower = [-np.inf, 0, -np.inf, 0, vout[0] - 0.5, 5e-3, 0, vmid, 5e-3]
-    upper = [np.inf, np.inf, np.inf, np.inf, vmid, 0.5, np.inf, vout[-1] + 0.5, 0.5]
-    scale = np.abs(current) + 0.1 * np.abs(current).max()
-
-    def error(values):
-        return (level_current(vout, vmid, *values) - current) / scale
-
-    # The knees can lie anywhere in the outer halves of the sweep, so the fit
-    # starts from several of them and keeps the best.
-    best = None
-    for floor in np.linspace(vout[0], 0.5 * (vout[0] + vmid), 4):
-        for ceiling in np.linspace(vout[-1], 0.5 * (vout[-1] + vmid), 4):
-            start[4], start[7] = floor, ceiling
-            result = least_squares(error, start, bounds=(lower, upper), x_scale="jac",
-                                   max_nfev=2000)
-            if best is None or result.cost < best.cost:
-                best = result
-    result = best
-    fitted = dict(zip(LEVEL_NAMES, result.x), vmid=vmid)
-    used = (vout >= window[0]) & (vout <= window[1])
-    if used.sum() < 20:
-        raise ModelError(f"the output sweep has too few points from {window[0]:.3g} V to "
-                         f"{window[1]:.3g} V")
-    share = residual_share(current[used], level_current(vout[used], vmid, *result.x))
-    if share > OUTPUT_RESIDUAL:
-        raise ModelError(f"the output current fit misses by {share * 100:.1f}% of its range "
-                         f"from {window[0]:.3g} V to {window[1]:.3g} V")
-    return fitted
-
-
-def fit_drive(vid, currents, levels, vmid):
-    """Output current against differential input, one trace an output level, level current removed."""
-    vid = np.asarray(vid, float)
-    traces = [np.asarray(trace, float) for trace in currents]
-    if vid.size < 20 or not np.all(np.diff(vid) > 0):
-        raise ModelError("the transfer sweep must rise through at least 20 points")
-    if not traces or any(trace.shape != vid.shape for trace in traces):
-        raise ModelError("every transfer trace must have one current a point of the sweep")
-    if len(levels) != len(traces):
-        raise ModelError("every transfer trace must have its output level")
-    current = np.mean(traces, axis=0)
-
-    centre = np.abs(vid) <= 0.01
-    if centre.sum() < 5:
-        raise ModelError("the transfer sweep has too few points within 10 mV of zero input")
-    slope = np.polyfit(vid[centre], current[centre], 3)[-2]
-    if slope <= 0:
-        raise ModelError(f"the output current falls as the differential input rises "
-                         f"(slope {slope * 1e6:.3g} uS): the input polarity is swapped")
-    if not current[-1] > 0 > current[0]:
-        raise ModelError("the transfer sweep does not reach both sourcing and sinking")
-
-    # The slope through zero is held, because it sets the linear settling, and
-    # the large-signal shape is fitted around it. It is gm and gtail together.
-    start = [current[-1], -current[0], 0.1, 0.1, 2.0, 2.0, 0.0, 0.0, 0.0]
-    lower = [1e-9, 1e-9, 1e-3, 1e-3, 1.0, 1.0, 0, -0.05, -10]
-    upper = [np.inf, np.inf, 10, 10, 8.0, 20.0, 0.5 * slope, 0.05, 10]
-    scale = np.abs(current).max()
-
-    def predicted(values, level):
-        gtail = values[6]
-        drive = drive_current(vid, slope - gtail, *values[:-1])
-        return output_drive(drive, level, vmid, values[-1])
-
-    def error(values):
-        return np.concatenate([(predicted(values, level) - trace) / scale
-                               for level, trace in zip(levels, traces)])
-
-    result = least_squares(error, start, bounds=(lower, upper), x_scale="jac", max_nfev=8000)
-    fitted = dict(zip(DRIVE_NAMES[1:] + ["gdrive"], result.x), gm=slope - result.x[6])
-    share = max(residual_share(trace, predicted(result.x, level))
-                for level, trace in zip(levels, traces))
-    if share > TRANSFER_RESIDUAL:
-        raise ModelError(f"the transfer fit misses by {share * 100:.1f}% of the largest current")
-    return fitted
-
-
-def fit_dynamics(frequency, input_out, input_inn, output_out, output_inn, slope):
-    """Pole, zero and capacitances from the two AC runs with the output held, against the DC slope.
-
-    input_*: currents into the sources with inn driven (inp and out held);
-    output_*: the same with out driven (inp and inn held).
-    """
-    frequency = np.asarray(frequency, float)
-    if frequency.size < 10 or not np.all(np.diff(frequency) > 0):
-        raise ModelError("the AC sweep must rise through at least 10 frequencies")
-    omega = 2 * np.pi * frequency
-    low = frequency <= frequency[0] * 10
-
-    # Driven out: the inn source takes the inn to out coupling alone
-    cinout = float(np.median(output_inn[low].imag / omega[low]))
-    if cinout < 0:
-        raise ModelError(f"the inn to out capacitance reads negative ({cinout * 1e15:.3g} fF)")
-
-    # Driven inn: the output source takes -Gm and the same coupling
-    measured = -(np.asarray(input_out) - 1j * omega * cinout)
-    if np.median(measured[low].real) <= 0:
-        raise ModelError("the AC output current has the wrong sign for a driven inn")
-    gm_ac = float(np.median(measured[low].real))
-    if abs(gm_ac / slope - 1) > 0.1:
-        raise ModelError(f"the AC transconductance {gm_ac * 1e6:.4g} uS differs from the DC "
-                         f"slope {slope * 1e6:.4g} uS by more than 10%")
-
-    band = frequency <= FIT_BAND
-    shape = measured[band] / gm_ac
-
-    def error(values):
-        fitted = transconductance(frequency[band], 1.0, *np.exp(values))
-        difference = fitted - shape
-        return np.concatenate([difference.real, difference.imag])
-
-    start = np.log([1e7, 1e9])
-    result = least_squares(error, start, bounds=(np.log([1e5, 1e6]), np.log([1e10, 1e13])))
-    fpole, fzero = np.exp(result.x)
-    share = float(np.max(np.abs(transconductance(frequency[band], 1.0, fpole, fzero) - shape)))
-    if share > DYNAMIC_RESIDUAL:
-        raise ModelError(f"the pole and zero fit misses by {share * 100:.1f}% of gm")
-
-    cin = float(np.median(-np.asarray(input_inn)[low].imag / omega[low])) - cinout
-    cout = float(np.median(-np.asarray(output_out)[low].imag / omega[low])) - cinout
-    if cin < 0 or cout < 0:
-        raise ModelError(f"a capacitance reads negative (cin {cin * 1e15:.3g} fF, "
-                         f"cout {cout * 1e15:.3g} fF)")
-    return {"cin": cin, "cinout": cinout, "cout": cout, "fpole": float(fpole),
-            "fzero": float(fzero)}
-
-
-def mirror_node(time, vid, fpole, vslow):
-    """The model's mirror node for an input waveform, on a uniform grid.
-
-    It follows the input with the pole fpole near rest and slows by
-    1 + (node/vslow)^2 as it swings into the boost.
-    """
-    grid = np.arange(time[0], time[-1], STEP_GRID)
-    inputs = np.interp(grid, time, vid)
-    node = np.empty_like(inputs)
-    state = inputs[0]
-    for index, target in enumerate(inputs):
-        node[index] = state
-        rate = 2 * np.pi * fpole / (1 + (state / vslow) ** 2)
-        state += (1 - np.exp(-rate * STEP_GRID)) * (target - state)
-    return grid, inputs, node
-
-
-def step_response(time, vid, drive, fpole, fzero, vslow):
-    """Drive current of the model for an input waveform, before the output stage."""
-    grid, inputs, node = mirror_node(time, vid, fpole, vslow)
-    lagged = drive(node)
-    return np.interp(time, grid, lagged + (fpole / fzero) * (drive(inputs) - lagged))
-
-
-def fit_slowing(time, vid, current, drive, output, fpole, fzero):
-    """Swing at which the mirror node slows, from the output current of large input steps.
-
-    drive is the static drive curve, output what the output stage makes of it.
-    """
-    time, vid, current = (np.asarray(values, float) for values in (time, vid, current))
-    if time.size < 100 or not np.all(np.diff(time) > 0):
-        raise ModelError("the step run must rise through at least 100 time points")
-    if np.ptp(vid) < 0.5 * np.ptp(STEP_INPUTS):
-        raise ModelError(f"the input of the step run swings only {np.ptp(vid) * 1e3:.1f} mV")
-    scale = np.abs(current).max()
-
-    def error(values):
-        response = step_response(time, vid, drive, fpole, fzero, np.exp(values[0]))
-        return (output(response) - current) / scale
-
-    result = least_squares(error, [np.log(0.05)], bounds=([np.log(1e-3)], [np.log(10.0)]),
-                           diff_step=1e-3)
-    share = float(np.sqrt(np.mean(error(result.x) ** 2)))
-    if share > STEP_RESIDUAL:
-        raise ModelError(f"the step run fit misses by {share * 100:.1f}% rms of its largest "
-                         f"current")
-    return {"vslow": float(np.exp(result.x[0]))}
-
-
-# ------------------------------------------------------------------------------
-# Characterisation run
-# ------------------------------------------------------------------------------
-
-CHARACTERISATION = """eupslew OTA characterisation
+BLOCKS = """eupslew OTA characterisation, {title}
 .include {header}
 .include {netlist}
-
+{model}
 vsup     vdd      0  {{vdd}}
 vsup_ota vdd_ota  0  {{vdd}}
 iiref    vdd      iref  1u
 vinp     inp      0  dc {{vcm}}
-vinn     inn      0  dc {{vcm}} ac 1 pwl({steps})
+vinn     inn      0  dc {{vcm}} ac 0 pwl({steps})
 xbias    vdd 0 iref vbn vcn vcp vrep eupslew_bias
-xota     vdd_ota 0 inp inn out vbn vcn vcp vrep eupslew_ota
-vout     out      0  dc {ac_level}
-
+xota     vdd_ota 0 inp inn out vbn vcn vcp vrep {ota}
+vout     out      0  dc {ac_level} ac 0
+{extra}
 .control
 set num_threads=1
-op
-write quiescent.raw i(vsup_ota)
+{commands}
+.endc
+
+.end
+"""
+
+FREE = """op
+write rest.raw {rest}
 dc vout {range_low} {range_high} 2m
 write output.raw i(vout)
 {transfers}
 alter vout dc={ac_level}
+alter vinn ac=1
 ac dec 20 1e3 1e9
 write input_ac.raw i(vout) i(vinn)
 alter vinn ac=0
 alter vout ac=1
 ac dec 20 1e3 1e9
 write output_ac.raw i(vout) i(vinn)
+alter vout ac=0
 tran 0.2n {step_stop}
-write steps.raw v(inn) i(vout)
-.endc
-
-.end
-"""
+write steps.raw v(inn) i(vout)"""
 
 TRANSFER = """alter vout dc={level}
 dc vinn {low} {high} 1m
-write transfer_{index}.raw i(vout)"""
+write transfer_{index}.raw i(vout) v(xota.g3) v(xota.g4) v(xota.x1) v(xota.x2) v(xota.y1)"""
 
+NODE = """alter {source} ac=1
+ac dec 5 1e5 1e7
+write node_{node}.raw {currents}
+alter {source} ac=0"""
 
-def characterisation_deck(header, netlist, vdd, vcm):
-    transfers = "\n".join(TRANSFER.format(level=level, index=index, low=vcm - TRANSFER_REACH,
-                                          high=vcm + TRANSFER_REACH)
-                          for index, level in enumerate(TRANSFER_LEVELS))
-    return CHARACTERISATION.format(header=header, netlist=netlist, ac_level=AC_LEVEL,
-                                   range_low=RANGE_MARGIN, range_high=vdd - RANGE_MARGIN,
-                                   transfers=transfers, steps=input_steps(vcm),
-                                   step_stop=f"{(2 * len(STEP_INPUTS) + 1) * STEP_HOLD:.6g}")
+FORCED = """alter vinn dc={sink_input}
+alter vg3 dc={gate_off}
+{sinks}
+alter vout dc={ac_level}
+alter vg3 dc={g3}
+alter vg4 dc={g4}
+dc vinn {low} {high} 1m
+write pair.raw i(vg3) i(vg4) v(xota.tail) v(xota.x1) v(xota.x2)
+alter vinn dc={vcm}
+dc vg4 {drain_low:.6g} {drain_high:.6g} 2m
+write drain.raw i(vg4) v(xota.tail) {drain_nets}"""
 
+SINK = """alter vout dc={level}
+dc vg4 {highest:.6g} {lowest} -2m
+write sink_{index}.raw i(vout) i(vg3) i(vg4) v(xota.n4) v(xota.x1) v(xota.y1) v(xota.tail)"""
 
 def input_steps(vcm):
     """inn held at vcm, stepped away and back, sinking first, then sourcing."""
@@ -411,65 +121,127 @@ def input_steps(vcm):
     return " ".join(points)
 
 
-def sweep(path, name, analysis="dc"):
-    plot = read_raw(path, analysis)
-    return plot.data[:, 0].real, plot.vector(name)
+def block_deck(title, header, netlist, vcm, commands, extra="", parameters=None):
+    model = "" if parameters is None else parameters.card() + "\n" + MODEL_CELL
+    ota = "eupslew_ota" if parameters is None else "eupslew_ota_model"
+    return BLOCKS.format(title=title, header=header, netlist=netlist, model=model, ota=ota,
+                         steps=input_steps(vcm), ac_level=AC_LEVEL, extra=extra,
+                         commands=commands)
 
 
-def fit_folder(folder, vcm):
-    """Model parameters from the raw files of one characterisation run."""
-    folder = Path(folder)
-    quiescent = read_raw(folder / "quiescent.raw", "op")
-    iquiescent = -float(quiescent.vector("vsup_ota#branch")[0])
+def free_deck(header, netlist, vdd, vcm, parameters=None):
+    """Operating point, output and transfer sweeps, AC runs and input steps, nothing forced."""
+    rest = " ".join(f"v(xota.{node})" for node in INNER_NETS) + " v(vbn) v(vcn) v(vcp) v(vrep) i(vsup_ota)"
+    transfers = "\n".join(TRANSFER.format(level=level, index=index, low=vcm - TRANSFER_REACH,
+                                          high=vcm + TRANSFER_REACH)
+                          for index, level in enumerate(TRANSFER_LEVELS))
+    commands = FREE.format(rest=rest, range_low=RANGE_MARGIN, range_high=vdd - RANGE_MARGIN,
+                           transfers=transfers, ac_level=AC_LEVEL,
+                           step_stop=f"{(2 * len(STEP_INPUTS) + 1) * STEP_HOLD:.6g}")
+    return block_deck("free", header, netlist, vcm, commands, parameters=parameters)
 
-    vout, level = sweep(folder / "output.raw", "vout#branch")
-    fitted = fit_level(vout, level, (vcm - OUTPUT_BELOW, vcm + OUTPUT_ABOVE))
 
-    traces = []
-    vid = None
-    for index, output_level in enumerate(TRANSFER_LEVELS):
-        vinn, current = sweep(folder / f"transfer_{index}.raw", "vout#branch")
-        order = np.argsort(vcm - vinn)
-        vid = (vcm - vinn)[order]
-        rest = level_current(output_level, fitted["vmid"],
-                             *[fitted[name] for name in LEVEL_NAMES])
-        traces.append(current[order] - rest)
-    fitted.update(fit_drive(vid, traces, TRANSFER_LEVELS, fitted["vmid"]))
+def forced_deck(header, netlist, vdd, vcm, rest, parameters=None):
+    """Mirror sweeps with one side of the pair off, the pair and M2A with the gates held."""
+    sinks = "\n".join(SINK.format(level=level, index=index, lowest=GATE_LOWEST,
+                                  highest=vdd - GATE_OFF)
+                      for index, level in enumerate(TRANSFER_LEVELS))
+    commands = FORCED.format(sink_input=vcm - TRANSFER_REACH, gate_off=vdd - GATE_OFF,
+                             sinks=sinks, ac_level=AC_LEVEL, g3=rest["g3"], g4=rest["g4"],
+                             low=vcm - TRANSFER_REACH, high=vcm + TRANSFER_REACH, vcm=vcm,
+                             drain_low=rest["tail"] + GATE_HEADROOM, drain_high=vdd - GATE_OFF,
+                             drain_nets=" ".join(f"v(xota.{node})" for node in INNER_NETS
+                                                 if node not in ("g4", "tail")))
+    extra = (f"vg3      xota.g3  0  dc {rest['g3']:.6g}\n"
+             f"vg4      xota.g4  0  dc {rest['g4']:.6g}")
+    return block_deck("mirror gates forced", header, netlist, vcm, commands, extra, parameters)
 
-    frequency, input_out = sweep(folder / "input_ac.raw", "vout#branch", "ac")
-    _, input_inn = sweep(folder / "input_ac.raw", "vinn#branch", "ac")
-    output_frequency, output_out = sweep(folder / "output_ac.raw", "vout#branch", "ac")
-    _, output_inn = sweep(folder / "output_ac.raw", "vinn#branch", "ac")
-    if not np.array_equal(frequency, output_frequency):
-        raise ModelError("the two AC runs do not share their frequencies")
-    fitted.update(fit_dynamics(frequency, input_out, input_inn, output_out, output_inn,
-                               fitted["gm"] + fitted["gtail"]))
-    # Large input steps with the output held at the AC level
-    steps = read_raw(folder / "steps.raw")
-    drive_values = [fitted[name] for name in DRIVE_NAMES]
-    rest = level_current(AC_LEVEL, fitted["vmid"], *[fitted[name] for name in LEVEL_NAMES])
 
-    def drive(vid):
-        return drive_current(vid, *drive_values)
+COUPLING = """{levels}
+alter vnode_g4 ac=1
+ac dec 5 1e5 1e7
+write gate_{index}.raw i(vnode_g4)
+alter vnode_g4 ac=0
+alter vnode_x1 ac=1
+ac dec 5 1e5 1e7
+write coupling_{index}.raw i(vnode_g4) i(vhold_vcp)
+alter vnode_x1 ac=0"""
 
-    def output(current):
-        return output_drive(current, AC_LEVEL, fitted["vmid"], fitted["gdrive"])
 
-    fitted.update(fit_slowing(steps.time, vcm - steps.vector("v(inn)"),
-                              steps.vector("vout#branch") - rest, drive, output,
-                              fitted["fpole"], fitted["fzero"]))
-    fitted["iquiescent"] = iquiescent
-    return Parameters(**{field.name: float(fitted[field.name]) for field in fields(Parameters)})
+def held_deck(header, netlist, vcm, rest, levels=(), parameters=None):
+    """Every inner net and bias net held: capacitances and couplings at rest, and the gate
+    capacitance and the couplings of x1 at each gate level, the nets held where the OTA
+    puts them at that level.
+
+    Holding the bias nets keeps their own response out of the readings: at low
+    frequency vrep follows g4 through M4C and hides about a fifth of its charge.
+    The model loads the same bias generator, so it makes that response itself.
+    """
+    extra = "\n".join([f"vnode_{node} xota.{node} 0 dc {rest[node]:.9g} ac 0"
+                       for node in INNER_NETS]
+                      + [f"vhold_{net} {net} 0 dc {rest[net]:.9g}" for net in BIAS_NETS])
+    currents = " ".join([f"i(vnode_{node})" for node in INNER_NETS]
+                        + [f"i(vhold_{net})" for net in BIAS_NETS])
+    commands = [NODE.format(node=node, source=f"vnode_{node}", currents=currents)
+                for node in INNER_NETS]
+    for index, level in enumerate(levels):
+        settings = "\n".join(f"alter vnode_{node} dc={value:.9g}" for node, value in level.items())
+        commands.append(COUPLING.format(levels=settings, index=index))
+    return block_deck("inner nets held", header, netlist, vcm, "\n".join(commands), extra,
+                      parameters)
+
+
+def characterise(folder, header, netlist, vdd, vcm, parameters=None):
+    """The characterisation decks in folder, the free one first for the rest levels."""
+    simulate(folder, "free.sp", free_deck(header, netlist, vdd, vcm, parameters))
+    rest = rest_levels(folder)
+    simulate(folder, "forced.sp", forced_deck(header, netlist, vdd, vcm, rest, parameters))
+    simulate(folder, "held.sp", held_deck(header, netlist, vcm, rest,
+                                          held_levels(folder, rest), parameters))
+
+
+# ------------------------------------------------------------------------------
+# Check of the fitted model against the transistors
+# ------------------------------------------------------------------------------
+
+def check_model(transistors, model):
+    """Transfer, transconductance and step current of the model against the transistors.
+
+    Both folders hold a free characterisation run. Returns the residuals as shares.
+    """
+    transfer = 0.0
+    for index in range(len(TRANSFER_LEVELS)):
+        _, measured = sweep(transistors / f"transfer_{index}.raw", "vout#branch")
+        _, modelled = sweep(model / f"transfer_{index}.raw", "vout#branch")
+        transfer = max(transfer, float(np.max(np.abs(modelled - measured))
+                                       / np.max(np.abs(measured))))
+
+    frequency, measured = sweep(transistors / "input_ac.raw", "vout#branch", analysis="ac")
+    _, modelled = sweep(model / "input_ac.raw", "vout#branch", analysis="ac")
+    band = frequency.real <= CHECK_BAND
+    ac = float(np.max(np.abs(modelled[band] - measured[band])) / np.abs(measured[0]))
+
+    measured_steps = read_raw(transistors / "steps.raw")
+    modelled_steps = read_raw(model / "steps.raw")
+    time = measured_steps.time
+    current = measured_steps.vector("vout#branch")
+    model_current = np.interp(time, modelled_steps.time, modelled_steps.vector("vout#branch"))
+    steps = float(np.sqrt(np.mean((model_current - current) ** 2)) / np.abs(current).max())
+
+    figures = {"check_transfer_pct": 100 * transfer, "check_ac_pct": 100 * ac,
+               "check_steps_pct": 100 * steps}
+    for name, share, limit in (("transfer curves", transfer, TRANSFER_RESIDUAL),
+                               ("transconductance", ac, AC_RESIDUAL),
+                               ("step current", steps, STEP_RESIDUAL)):
+        if not share <= limit:
+            raise ModelError(f"the fitted model misses the transistors' {name} by "
+                             f"{share * 100:.1f}% (at most {limit * 100:.0f}%)")
+    return figures
 
 
 # ------------------------------------------------------------------------------
 # Amplifier runs
 # ------------------------------------------------------------------------------
-
-MODEL_CELL = """.subckt eupslew_ota_model vdd vss inp inn out vbn vcn vcp vrep
-nota vdd vss inp inn out vbn vcn vcp vrep ota_fit
-.ends eupslew_ota_model
-"""
 
 AMPLIFIER = """eupslew amplifier, {view}
 .include {header}
@@ -587,6 +359,8 @@ def bench_figures(model_cycles, transistor_cycles):
         "slope_fall_transistor_vus": 1e-6 * transistor_full["slope_fall"],
         "slope_rise_model_vus":      1e-6 * model_full["slope_rise"],
         "slope_rise_transistor_vus": 1e-6 * transistor_full["slope_rise"],
+        "undershoot_model_mv":       1e3 * model_full["undershoot"],
+        "undershoot_transistor_mv":  1e3 * transistor_full["undershoot"],
     }
     for charge, cycle in zip(MODEL_CHARGES_FC, model_cycles):
         figures[f"step_model_{charge}fc_mv"] = 1e3 * cycle["step"]
@@ -595,11 +369,14 @@ def bench_figures(model_cycles, transistor_cycles):
     return figures
 
 
-PARAMETER_UNITS = {"gm": ("gm_us", 1e6), "isource": ("isource_ua", 1e6),
-                   "isink": ("isink_ua", 1e6), "gout": ("gout_ns", 1e9),
-                   "fpole": ("fpole_mhz", 1e-6), "cin": ("cin_ff", 1e15),
-                   "cout": ("cout_ff", 1e15), "iquiescent": ("iquiescent_ua", 1e6),
-                   "vslow": ("vslow_mv", 1e3)}
+# Fitted values printed with the figures, in the datasheet's units
+PARAMETER_UNITS = {"itail": ("itail_ua", 1e6), "n_pair": ("n_pair", 1.0),
+                   "dibl_pair": ("dibl_pair_mv_per_v", 1e3),
+                   "cgate": ("cgate_ff", 1e15), "cgate_on": ("cgate_on_ff", 1e15),
+                   "cgate_triode": ("cgate_triode_ff", 1e15),
+                   "crep_source": ("crep_source_ff", 1e15), "cfold": ("cfold_ff", 1e15),
+                   "cnmirror": ("cnmirror_ff", 1e15), "cin": ("cin_ff", 1e15),
+                   "cout": ("cout_ff", 1e15), "gout": ("gout_ns", 1e9)}
 
 
 # ------------------------------------------------------------------------------
@@ -633,15 +410,18 @@ def run_bench():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     vcm = float(environment("SIGNOFF_VCM"))
+    temperature = float(environment("SIGNOFF_TEMP"))
     csens = float(environment("SIGNOFF_CSENS"))
     fclk = float(environment("SIGNOFF_FCLK"))
 
-    # Fit at this corner
+    # Fit at this corner, then the same runs on the fitted model
     characterisation = folder / "characterisation"
-    simulate(characterisation, "characterisation.sp",
-             characterisation_deck(header, netlist, vdd, vcm))
-    parameters = fit_folder(characterisation, vcm)
+    characterise(characterisation, header, netlist, vdd, vcm)
+    parameters = fit_folder(characterisation, vdd, vcm, temperature)
     (folder / "ota_fit.model").write_text(parameters.card() + "\n")
+    check = folder / "check"
+    simulate(check, "free.sp", free_deck(header, netlist, vdd, vcm, parameters))
+    checked = check_model(characterisation, check)
 
     # Both views of the amplifier
     model_charges, transistor_charges = (coulombs(MODEL_CHARGES_FC),
@@ -652,6 +432,7 @@ def run_bench():
                                                       transistor_charges, csens, fclk))
     figures = bench_figures(cycles_of(folder / "model.raw", model_charges),
                             cycles_of(folder / "transistors.raw", transistor_charges))
+    figures.update(checked)
     for name, (figure, scale) in PARAMETER_UNITS.items():
         figures[f"fit_{figure}"] = scale * getattr(parameters, name)
     return figures

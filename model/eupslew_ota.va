@@ -5,102 +5,223 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep);
-  inout vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep;
-  electrical vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep;
-  electrical lag;
+// The inner nets are terminals, so that a wrapper subcircuit can name them as
+// the transistor cell does and a bench can probe or force them in either view.
+module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep,
+                      g3, g4, n3, n4, x1, x2, y1, tail);
+  inout vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, g3, g4, n3, n4, x1, x2, y1, tail;
+  electrical vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, g3, g4, n3, n4, x1, x2, y1, tail;
 
   // ----------------------------------------------------------------------------
-  // Transconductance curve
+  // Input pair M1A M1B M2A M2B and tail MT
   // ----------------------------------------------------------------------------
-  parameter real gm            = 400e-6 from (0:inf);   // small-signal transconductance (S)
-  parameter real isource       = 50e-6  from (0:inf);   // current limit, output sourcing (A)
-  parameter real isink         = 45e-6  from (0:inf);   // current limit, output sinking (A)
-  parameter real vboost_source = 0.08   from (0:inf);   // input at which the mirror boost doubles the drive, sourcing (V)
-  parameter real vboost_sink   = 0.08   from (0:inf);   // same, sinking (V)
-  parameter real boost_power   = 2      from [1:inf);   // power of the boost against the input
-  parameter real sharpness     = 2      from [1:inf);   // how sharply the drive meets its limits
-  parameter real gtail         = 0      from [0:inf);   // slope that remains beyond the limits (S)
-  parameter real voffset       = 0;                     // input offset (V)
-  parameter real gdrive        = 0;                     // output conductance per ampere of drive (S/A)
-  parameter real smoothing     = 1e-9   from (0:inf);   // rounds the magnitude of the drive at zero (A)
-  parameter real rounding_input   = 1e-9  from (0:inf); // rounds the powers of the input at zero (V)
-  parameter real rounding_current = 1e-15 from (0:inf); // rounds the powers of the drive at zero (A)
+  parameter real is_pair      = 1e-6   from (0:inf);   // specific current of one pair half (A)
+  parameter real vt_pair      = 0.3;                   // threshold of the pair, against vss (V)
+  parameter real n_pair       = 1.3    from [1:inf);   // slope factor of the pair
+  parameter real voffset      = 0;                     // input offset, added to inp (V)
+  parameter real dibl_pair    = 0      from [0:0.5];   // threshold lowered per volt of VDS
+  parameter real itail        = 14e-6  from (0:inf);   // tail current at vtail_rest (A)
+  parameter real gtail        = 0      from [0:inf);   // output conductance of the tail (S)
+  parameter real vtail_rest   = 0.45;                  // tail level at which itail is given (V)
 
   // ----------------------------------------------------------------------------
-  // Output conductance against output level
+  // Mirror input stacks: M3B M4B under the cascodes M3C M4C at vrep
   // ----------------------------------------------------------------------------
-  parameter real vmid          = 0.6;                   // middle of the output range (V)
-  parameter real imid          = 0;                     // output current at vmid with no input (A)
-  parameter real gout          = 0.4e-6 from [0:inf);   // output conductance in the middle (S)
-  parameter real gout_slope    = 0;                     // change of the output conductance per volt (S/V)
-  parameter real gfloor        = 5e-6   from [0:inf);   // conductance below the floor, NMOS side out of saturation (S)
-  parameter real vfloor        = 0.2;                   // knee of the floor (V)
-  parameter real sfloor        = 0.05   from (0:inf);   // its voltage scale (V)
-  parameter real gceiling      = 5e-6   from [0:inf);   // conductance above the ceiling, PMOS side out of saturation (S)
-  parameter real vceiling      = 0.95;                  // knee of the ceiling (V)
-  parameter real sceiling      = 0.05   from (0:inf);   // its voltage scale (V)
+  parameter real is_input     = 1e-6   from (0:inf);
+  parameter real vt_input     = 0.3;
+  parameter real n_input      = 1.3    from [1:inf);
+  parameter real is_stackcas  = 1e-6   from (0:inf);
+  parameter real vt_stackcas  = 0.3;
+  parameter real n_stackcas   = 1.3    from [1:inf);
 
   // ----------------------------------------------------------------------------
-  // Capacitances, non-dominant pole and zero, supply
+  // Mirror outputs M3A M4A, cascodes M5 M6, NMOS mirror M9 M10
   // ----------------------------------------------------------------------------
-  parameter real cin           = 20e-15 from [0:inf);   // each input to vss (F)
-  parameter real cinout        = 2e-15  from [0:inf);   // inn to out (F)
-  parameter real cout          = 100e-15 from [0:inf);  // out to vss (F)
-  parameter real fpole         = 50e6   from (0:inf);   // non-dominant pole (Hz)
-  parameter real fzero         = 1e12   from (0:inf);   // left-half-plane zero (Hz)
-  parameter real iquiescent    = 30e-6  from [0:inf);   // supply current at rest (A)
-  parameter real vslow         = 1      from (0:inf);   // swing of the mirror node at which it is half as fast (V)
-  parameter real clag          = 1e-12  from (0:inf);   // capacitance of the mirror node (F)
+  parameter real is_mirror    = 3e-6   from (0:inf);
+  parameter real vt_mirror    = 0.3;
+  parameter real n_mirror     = 1.3    from [1:inf);
+  parameter real is_cascode   = 1e-6   from (0:inf);
+  parameter real vt_cascode   = 0.3;
+  parameter real n_cascode    = 1.3    from [1:inf);
+  parameter real is_nmirror   = 1e-6   from (0:inf);
+  parameter real vt_nmirror   = 0.3;
+  parameter real n_nmirror    = 1.3    from [1:inf);
+  parameter real ilimit_nmirror = 50e-6 from (0:inf);  // current at which M9 and M10 leave saturation (A)
+  parameter real sharp_nmirror  = 2    from [1:inf);   // how sharply that sets in
+  parameter real gdrive_source = 0;                    // output conductance per ampere sourced (S/A)
+  parameter real gdrive_sink  = 0;                     // output conductance per ampere sunk (S/A)
 
-  real rate, lagged;
-  real vid, drive, ilimited, ioutput, iload, vlevel, ismooth, magnitude;
+  // ----------------------------------------------------------------------------
+  // Output conductance against output level, at rest
+  // ----------------------------------------------------------------------------
+  parameter real vmid         = 0.6;                   // middle of the output range (V)
+  parameter real imid         = 0;                     // output current at vmid at rest (A)
+  parameter real gout         = 0.4e-6 from [0:inf);   // output conductance in the middle (S)
+  parameter real gout_slope   = 0;                     // its change per volt (S/V)
+  parameter real gfloor       = 5e-6   from [0:inf);   // conductance below the floor (S)
+  parameter real vfloor       = 0.2;                   // knee of the floor (V)
+  parameter real sfloor       = 0.05   from (0:inf);   // its voltage scale (V)
+  parameter real gceiling     = 5e-6   from [0:inf);   // conductance above the ceiling (S)
+  parameter real vceiling     = 0.95;                  // knee of the ceiling (V)
+  parameter real sceiling     = 0.05   from (0:inf);   // its voltage scale (V)
 
   // ----------------------------------------------------------------------------
-  // Drive current against differential input, with the mirror boost
+  // Capacitances and supply
   // ----------------------------------------------------------------------------
-  analog function real drive_curve;
+  parameter real cgate        = 0.4e-12 from [0:inf);  // mirror gate node below inversion (F)
+  parameter real cgate_on     = 0      from [0:inf);   // added as the mirror devices invert (F)
+  parameter real vgate_on     = 0.35;                  // VSG at which half of it is added (V)
+  parameter real sgate_on     = 0.05   from (0:inf);   // its voltage scale (V)
+  parameter real cstack       = 0.05e-12 from (0:inf); // stack nodes n3 and n4 (F)
+  parameter real ccascode     = 0      from [0:inf);   // x1 and x2 to vcp, cascode off (F)
+  parameter real ccascode_on  = 0      from [0:inf);   // added as the cascode inverts (F)
+  parameter real vcascode_on  = 0.3;                   // VSG of the cascode at which half of it is added (V)
+  parameter real scascode_on  = 0.05   from (0:inf);   // its voltage scale (V)
+  parameter real crep_source  = 0      from [0:inf);   // n3 and n4 to vrep, the gate of M3C and M4C (F)
+  parameter real crep_drain   = 0      from [0:inf);   // g3 and g4 to vrep (F)
+  parameter real cgate_fold   = 0      from [0:inf);   // g3 to x2 and g4 to x1, M3A and M4A saturated (F)
+  parameter real cgate_triode = 0      from [0:inf);   // added as M3A and M4A enter triode (F)
+  parameter real vgate_triode = 0.35;                  // drain above gate at which half of it is added (V)
+  parameter real sgate_triode = 0.05   from (0:inf);   // its voltage scale (V)
+  parameter real cgate_stack  = 0      from [0:inf);   // g3 to n3 and g4 to n4, drain of M3B and M4B (F)
+  parameter real cfold        = 0.1e-12 from (0:inf);  // folding nodes x1 and x2 (F)
+  parameter real cnmirror     = 0.1e-12 from (0:inf);  // NMOS mirror gate y1 (F)
+  parameter real ctail        = 0.05e-12 from (0:inf); // tail node (F)
+  parameter real cin          = 20e-15 from [0:inf);   // each input to vss (F)
+  parameter real cinout       = 2e-15  from [0:inf);   // inn to out (F)
+  parameter real cout         = 100e-15 from [0:inf);  // out to vss (F)
+  parameter real iother       = 0;                     // supply current outside the branches (A)
+
+  real ut, vp, i_m1a, i_m1b, i_m2a, i_m2b, i_mt;
+  real i_m3b, i_m4b, i_m3c, i_m4c, i_m3a, i_m4a, i_m5, i_m6, i_m9, i_m10;
+  real iload, vlevel, drive, surplus;
+
+  // ln(1 + e^x)^2, the EKV interpolation from weak to strong inversion
+  analog function real ekv;
     input x;
-    real x, limit, vboost, boosted, saturation;
+    real x, soft;
     begin
-      limit      = x >= 0 ? isource : isink;
-      vboost     = x >= 0 ? vboost_source : vboost_sink;
-      boosted    = gm * x * (1 + pow(sqrt(x * x + rounding_input * rounding_input) / vboost,
-                                     boost_power));
-      saturation = pow(sqrt(boosted * boosted + rounding_current * rounding_current) / limit,
-                       sharpness);
-      drive_curve = boosted / pow(1 + saturation, 1 / sharpness) + gtail * x;
+      soft = x > 40 ? x : ln(1 + exp(x));
+      ekv = soft * soft;
+    end
+  endfunction
+
+  // One half of the input pair, its threshold lowered by the drain (DIBL)
+  analog function real half;
+    input gate, source, drain, ut;
+    real gate, source, drain, ut, pinch;
+    begin
+      pinch = (gate - vt_pair + dibl_pair * (drain - source)) / n_pair;
+      half  = is_pair * (ekv((pinch - source) / (2 * ut)) - ekv((pinch - drain) / (2 * ut)));
+    end
+  endfunction
+
+  // A current that bends over towards its limit
+  analog function real limited;
+    input free, limit, sharp;
+    real free, limit, sharp;
+    begin
+      limited = free / pow(1 + pow(sqrt(free * free + 1e-30) / limit, sharp), 1 / sharp);
+    end
+  endfunction
+
+  // Charge of a node whose capacitance steps up from c by con around von
+  analog function real qstep;
+    input v, c, con, von, son;
+    real v, c, con, von, son, u;
+    begin
+      u = (v - von) / son;
+      qstep = c * v + con * son * (u > 40 ? u : ln(1 + exp(u)));
     end
   endfunction
 
   analog begin
-    vid   = V(inp, vss) - V(inn, vss) - voffset;
-    drive = drive_curve(vid);
+    ut = $vt;
 
-    // The input reaches the drive curve through the mirror gate node. It
-    // follows with the non-dominant pole near rest and slows as it swings
-    // into the boost, so the boosted mirror builds late and releases late.
-    rate     = 2 * `M_PI * fpole / (1 + (V(lag) / vslow) * (V(lag) / vslow));
-    I(lag)   <+ clag * ddt(V(lag));
-    I(lag)   <+ -clag * rate * (vid - V(lag));
-    lagged   = drive_curve(V(lag));
-    ilimited = lagged + (fpole / fzero) * (drive - lagged);
+    // input pair, one line a half, sources on the tail
+    i_m1a = half(V(inp, vss) + voffset, V(tail, vss), V(g3, vss), ut);
+    i_m1b = half(V(inp, vss) + voffset, V(tail, vss), V(x1, vss), ut);
+    i_m2a = half(V(inn, vss), V(tail, vss), V(g4, vss), ut);
+    i_m2b = half(V(inn, vss), V(tail, vss), V(x2, vss), ut);
+    i_mt  = itail + gtail * (V(tail, vss) - vtail_rest);
 
-    // output conductance, with the floor and the ceiling of the range
-    vlevel    = V(out, vss);
-    magnitude = sqrt(ilimited * ilimited + smoothing * smoothing);
-    iload     = imid - (gout + 0.5 * gout_slope * (vlevel - vmid)) * (vlevel - vmid)
-                + gfloor * sfloor * ln(1 + limexp((vfloor - vlevel) / sfloor))
-                - gceiling * sceiling * ln(1 + limexp((vlevel - vceiling) / sceiling));
-    ioutput   = ilimited - gdrive * magnitude * (vlevel - vmid) + iload;
+    // mirror input stacks
+    vp    = (V(vdd, g3) - vt_input) / n_input;
+    i_m3b = is_input * (ekv(vp / (2 * ut)) - ekv((vp - V(vdd, n3)) / (2 * ut)));
+    vp    = (V(vdd, g4) - vt_input) / n_input;
+    i_m4b = is_input * (ekv(vp / (2 * ut)) - ekv((vp - V(vdd, n4)) / (2 * ut)));
+    vp    = (V(vdd, vrep) - vt_stackcas) / n_stackcas;
+    i_m3c = is_stackcas * (ekv((vp - V(vdd, n3)) / (2 * ut)) - ekv((vp - V(vdd, g3)) / (2 * ut)));
+    i_m4c = is_stackcas * (ekv((vp - V(vdd, n4)) / (2 * ut)) - ekv((vp - V(vdd, g4)) / (2 * ut)));
 
-    // sourced from vdd, sunk to vss
-    ismooth = sqrt(ioutput * ioutput + smoothing * smoothing);
-    I(vdd, out) <+ 0.5 * (ismooth + ioutput);
-    I(out, vss) <+ 0.5 * (ismooth - ioutput);
-    I(vdd, vss) <+ iquiescent;
+    // mirror outputs, drains on the folding nodes
+    vp    = (V(vdd, g3) - vt_mirror) / n_mirror;
+    i_m3a = is_mirror * (ekv(vp / (2 * ut)) - ekv((vp - V(vdd, x2)) / (2 * ut)));
+    vp    = (V(vdd, g4) - vt_mirror) / n_mirror;
+    i_m4a = is_mirror * (ekv(vp / (2 * ut)) - ekv((vp - V(vdd, x1)) / (2 * ut)));
 
-    // capacitances
+    // PMOS cascodes at vcp
+    vp    = (V(vdd, vcp) - vt_cascode) / n_cascode;
+    i_m5  = is_cascode * (ekv((vp - V(vdd, x1)) / (2 * ut)) - ekv((vp - V(vdd, y1)) / (2 * ut)));
+    i_m6  = is_cascode * ekv((vp - V(vdd, x2)) / (2 * ut));
+
+    // NMOS output mirror, cascoded at vcn
+    vp    = (V(y1, vss) - vt_nmirror) / n_nmirror;
+    i_m9  = limited(is_nmirror * (ekv(vp / (2 * ut)) - ekv((vp - V(y1, vss)) / (2 * ut))),
+                    ilimit_nmirror, sharp_nmirror);
+    i_m10 = i_m9;
+
+    // node currents
+    I(vdd, n3)  <+ i_m3b;
+    I(n3, g3)   <+ i_m3c;
+    I(g3, tail) <+ i_m1a;
+    I(vdd, n4)  <+ i_m4b;
+    I(n4, g4)   <+ i_m4c;
+    I(g4, tail) <+ i_m2a;
+    I(vdd, x1)  <+ i_m4a;
+    I(x1, tail) <+ i_m1b;
+    I(x1, y1)   <+ i_m5;
+    I(y1, vss)  <+ i_m9;
+    I(vdd, x2)  <+ i_m3a;
+    I(x2, tail) <+ i_m2b;
+    I(tail, vss) <+ i_mt;
+
+    // output: the two branches, their conductance under drive, the range
+    vlevel = V(out, vss);
+    iload  = imid - (gout + 0.5 * gout_slope * (vlevel - vmid)) * (vlevel - vmid)
+             + gfloor * sfloor * ln(1 + limexp((vfloor - vlevel) / sfloor))
+             - gceiling * sceiling * ln(1 + limexp((vlevel - vceiling) / sceiling));
+    drive   = i_m6 - i_m10;
+    surplus = sqrt(drive * drive + 1e-18);
+    iload   = iload - (gdrive_source * 0.5 * (surplus + drive)
+                       + gdrive_sink * 0.5 * (surplus - drive)) * (vlevel - vmid);
+    I(x2, out)  <+ i_m6;
+    I(out, vss) <+ i_m10 - iload;
+    I(vdd, vss) <+ iother;
+
+    // charges
+    I(vdd, g3)  <+ ddt(qstep(V(vdd, g3), cgate, cgate_on, vgate_on, sgate_on));
+    I(vdd, g4)  <+ ddt(qstep(V(vdd, g4), cgate, cgate_on, vgate_on, sgate_on));
+    I(n3, vrep) <+ crep_source * ddt(V(n3, vrep));
+    I(n4, vrep) <+ crep_source * ddt(V(n4, vrep));
+    I(g3, vrep) <+ crep_drain * ddt(V(g3, vrep));
+    I(g4, vrep) <+ crep_drain * ddt(V(g4, vrep));
+    // The drain coupling of M3A and M4A grows as the boost takes them into
+    // triode, where the drain rises towards vdd and the gate falls
+    I(g3, x2)   <+ -ddt(qstep(V(x2, g3), cgate_fold, cgate_triode, vgate_triode, sgate_triode));
+    I(g4, x1)   <+ -ddt(qstep(V(x1, g4), cgate_fold, cgate_triode, vgate_triode, sgate_triode));
+    I(g3, n3)   <+ cgate_stack * ddt(V(g3, n3));
+    I(g4, n4)   <+ cgate_stack * ddt(V(g4, n4));
+    // The cascodes' gate charge ties the folding nodes to vcp while they
+    // conduct; a collapsed folding node turns its cascode off and lets go
+    I(x1, vcp)  <+ ddt(qstep(V(x1, vcp), ccascode, ccascode_on, vcascode_on, scascode_on));
+    I(x2, vcp)  <+ ddt(qstep(V(x2, vcp), ccascode, ccascode_on, vcascode_on, scascode_on));
+    I(vdd, n3)  <+ cstack * ddt(V(vdd, n3));
+    I(vdd, n4)  <+ cstack * ddt(V(vdd, n4));
+    I(x1, vss)  <+ cfold * ddt(V(x1, vss));
+    I(x2, vss)  <+ cfold * ddt(V(x2, vss));
+    I(y1, vss)  <+ cnmirror * ddt(V(y1, vss));
+    I(tail, vss) <+ ctail * ddt(V(tail, vss));
     I(inp, vss) <+ cin * ddt(V(inp, vss));
     I(inn, vss) <+ cin * ddt(V(inn, vss));
     I(inn, out) <+ cinout * ddt(V(inn, out));

@@ -40,6 +40,10 @@ RANGE_G0       = 0.3e-6
 OVERSHOOT_AT   = 400e-9    # after phi_rst rises
 OVERSHOOT_SPAN = 100e-9
 
+# Integrate undershoot, centred after the excitation edge
+UNDERSHOOT_AT   = 500e-9
+UNDERSHOOT_SPAN = 60e-9
+
 
 @dataclass
 class Cycle:
@@ -52,6 +56,7 @@ class Cycle:
     jump_tau: float = 8e-9
     reset_error: float = 0.0
     overshoot: float = 0.0
+    undershoot: float = 0.0
 
     def settle(self):
         """Analytic time from the excitation edge to the last exit from the 1 mV band.
@@ -166,6 +171,7 @@ def step_bench(cycles=None, tail=20e-9, initial=INITIAL_RESET, supply_ramp=0.0,
         kick = edge * (FEEDTHROUGH + SPIKE * np.exp(-np.maximum(elapsed, 0.0) / SPIKE_TAU))
         fall = level + kick - slew(elapsed, cycle.step + FEEDTHROUGH, cycle.fall_slope,
                                    cycle.fall_tau)
+        fall -= cycle.undershoot * np.exp(-((elapsed - UNDERSHOOT_AT) / UNDERSHOOT_SPAN) ** 2)
         segment = (moments >= t_exc - EXC_EDGE) & (moments < t_rst)
         out[segment] = fall[segment]
 

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from conftest import figures, run_measure
-from eupslew.measure import (MeasureError, RISE_BLANKING, peak_slope,
-                             startup_figure, step_figures, window_mean)
+from eupslew.measure import (MeasureError, RISE_BLANKING, checked_cycles, cycle_figures,
+                             find_edges, initial_level, peak_slope, startup_figure,
+                             step_figures, window_mean)
 from eupslew.raw import RawError, read_raw
 from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RANGE_CEILING, RANGE_FLOOR,
                        RST_FALL_DELAY, SUPPLY_CURRENT, V_RESET, VDD, Cycle, plot_bytes,
@@ -18,7 +19,10 @@ from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RANGE_CEILING, RANGE_FLOOR,
 STEP_NAMES = ["step_mv", "step_mv", "step_mv", "settle_ns", "slope_fall_vus",
               "slope_rise_vus", "reset_error_mv", "gap_ns", "margin_ns", "power_uw",
               "out_low_v", "out_low_v", "out_low_v", "floor_v", "floor_margin_mv",
-              "overshoot_mv", "ceiling_v", "headroom_mv"]
+              "overshoot_mv", "ceiling_v", "headroom_mv", "undershoot_mv"]
+
+# A fast tail is gone long before the dip, so the dip alone sets the lowest output.
+DIP_SHAPE = dict(fall_slope=4.0e6, fall_tau=40e-9)
 
 
 def measure(tmp_path, cycles=None, binary=True, **options):
@@ -249,6 +253,53 @@ def test_cli_range_needs_a_dc_plot(tmp_path):
 def test_range_sweep_that_misses_an_end_fails(tmp_path, sweep, message):
     with pytest.raises(MeasureError, match=message):
         measure(tmp_path, sweep=sweep)
+
+
+# ------------------------------------------------------------------------------
+# Integrate undershoot
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("depth", [2.5e-3, 5e-3, 10e-3])
+def test_known_undershoot(tmp_path, depth):
+    result = measure(tmp_path, three(undershoot=depth, **DIP_SHAPE))
+    assert result["undershoot_mv"] == pytest.approx(1e3 * depth, abs=0.01)
+
+
+def test_cycle_undershoot_is_in_volts(tmp_path):
+    vectors, _ = step_bench(three(undershoot=5e-3, **DIP_SHAPE))
+    plot = read_raw(write_raw(tmp_path / "step.raw", vectors))
+    edges = find_edges(plot)
+    cycles = checked_cycles(edges, 3)
+    out = plot.vector("v(out)")
+    initial = initial_level(plot.time, out, edges, cycles)
+    for cycle in cycles:
+        result = cycle_figures(plot.time, out, cycle, initial)
+        assert result["undershoot"] == pytest.approx(5e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("shape", [{}, DIP_SHAPE])
+def test_step_without_undershoot_reads_zero(tmp_path, shape):
+    assert measure(tmp_path, three(**shape))["undershoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_upward_bump_in_the_integrate_phase_reads_zero(tmp_path):
+    result = measure(tmp_path, three(undershoot=-5e-3, **DIP_SHAPE))
+    assert result["undershoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst_at", [0, 1, 2])
+def test_worst_undershoot_is_reported(tmp_path, worst_at):
+    cycles = [Cycle(undershoot=6e-3 if index == worst_at else 3e-3, **DIP_SHAPE)
+              for index in range(3)]
+    assert measure(tmp_path, cycles)["undershoot_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_undershoot_counts_from_the_settled_level_of_its_cycle(tmp_path):
+    # The largest step holds the lowest output but only the smallest undershoot.
+    cycles = [Cycle(step=0.38, undershoot=4e-3, **DIP_SHAPE),
+              Cycle(step=0.40, undershoot=3e-3, **DIP_SHAPE),
+              Cycle(step=0.42, undershoot=2e-3, **DIP_SHAPE)]
+    assert measure(tmp_path, cycles)["undershoot_mv"] == pytest.approx(4.0, abs=0.01)
 
 
 # ------------------------------------------------------------------------------

@@ -1,117 +1,84 @@
 # ==============================================================================
-# test_model.py  OTA model fit and model bench figures
+# test_model.py  OTA model fit, compiled model and model bench figures
 # ==============================================================================
 
+import shutil
 import subprocess
-from dataclasses import asdict, replace
+from dataclasses import fields, replace
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from eupslew import model
-from eupslew.model import (ModelError, Parameters, drive_current, fit_drive, fit_dynamics,
-                           fit_folder, fit_level, level_current, output_drive,
-                           transconductance)
-from eupslew.raw import RawError
+from eupslew.model import MODEL_CELL, characterise, check_model
+from eupslew.model_fit import (GATE_NAMES, LEVEL_NAMES, ModelError, Parameters, channel, fit_folder,
+                               capacitance_step, gate_levels, level_current, nmirror_current,
+                               pair_current, rest_levels, sweep, thermal_voltage)
+from eupslew.raw import RawError, read_raw
 from synthetic import write_raw
 
-VDD = 1.08
-VCM = 0.75
-OSDI = ROOT / "build" / "model" / "eupslew_ota.osdi"
+VDD         = 1.2
+VCM         = 0.75
+TEMPERATURE = 27
+OSDI        = ROOT / "build" / "model" / "eupslew_ota.osdi"
+HEADER      = CASES / "model_header.spice"
+BIAS        = CASES / "ideal_bias.spice"
 
-# An OTA near the one characterised at ss_hot
-KNOWN = Parameters(gm=380e-6, isource=46.5e-6, isink=39.8e-6, vboost_source=0.056,
-                   vboost_sink=0.047, boost_power=3.3, sharpness=1.5, gtail=14e-6, voffset=-0.4e-3, gdrive=0.16,
-                   vmid=0.54, imid=-0.1e-6, gout=0.33e-6, gout_slope=-0.2e-6, gfloor=6e-6,
-                   vfloor=0.21, sfloor=0.035, gceiling=9e-6, vceiling=0.95, sceiling=0.04, cin=46e-15, cinout=0.06e-15,
-                   cout=18e-15, fpole=14.6e6, fzero=870e6, vslow=0.024,
-                   iquiescent=28.8e-6)
+# A fit of the extracted OTA at tt, with round values for the couplings of the
+# mirror gates, the folding nodes and the cascodes
+KNOWN = Parameters(
+    is_pair=9.486904e-06,     vt_pair=0.2776708,       n_pair=1.10496,
+    voffset=0.0001452421,     dibl_pair=0.05727002,
+    itail=1.5622e-05,         gtail=4.265629e-06,      vtail_rest=0.4569144,
+    is_input=2.592313e-06,    vt_input=0.3405292,      n_input=1.106565,
+    is_stackcas=2.944815e-07, vt_stackcas=0.3103829,   n_stackcas=1.253892,
+    is_mirror=8.641485e-06,   vt_mirror=0.3411689,     n_mirror=1.180546,
+    is_cascode=2.75809e-06,   vt_cascode=0.3287331,    n_cascode=1.247593,
+    is_nmirror=1.311234e-05,  vt_nmirror=0.2678549,    n_nmirror=1.24699,
+    ilimit_nmirror=6.820443e-05, sharp_nmirror=1,
+    gdrive_source=0.09605817, gdrive_sink=0.2324973,
+    vmid=0.6,                 imid=-2.659751e-07,
+    gout=3.146468e-07,        gout_slope=-1.683785e-07,
+    gfloor=2.995079e-05,      vfloor=0.09760792,       sfloor=0.03115935,
+    gceiling=1.564345e-05,    vceiling=1.037471,       sceiling=0.03939643,
+    cgate=3.2e-13,            cgate_on=2.9e-13,        vgate_on=0.38,     sgate_on=0.03,
+    cstack=1.05e-14,          crep_source=4.8e-14,     crep_drain=3e-15,
+    ccascode=5e-15,           ccascode_on=3e-14,       vcascode_on=0.41,  scascode_on=0.05,
+    cgate_fold=2e-14,         cgate_triode=3e-13,      vgate_triode=0.41, sgate_triode=0.05,
+    cgate_stack=0.0,
+    cfold=3e-14,              cnmirror=1.005151e-13,   ctail=7.030989e-14,
+    cin=4.588963e-14,         cinout=4.114884e-17,     cout=1.652853e-14,
+    iother=-7.641431e-07)
 
 # Largest relative error of each fitted parameter against the known one
-TOLERANCE = {"gm": 0.01, "isource": 0.02, "isink": 0.02, "vboost_source": 0.03,
-             "vboost_sink": 0.03, "boost_power": 0.03, "sharpness": 0.03, "gdrive": 0.05,
-             "imid": 0.02, "gout": 0.02, "gfloor": 0.05, "vfloor": 0.02, "sfloor": 0.05,
-             "gceiling": 0.05, "vceiling": 0.02, "sceiling": 0.05, "cin": 0.01,
-             "cinout": 0.01, "cout": 0.01, "fpole": 0.02, "fzero": 0.05, "vslow": 0.05,
-             "iquiescent": 1e-9}
+TOLERANCE = {
+    "is_pair":     0.02,   "vt_pair":     0.005,  "n_pair":      0.005,
+    "dibl_pair":   0.01,
+    "itail":       0.005,  "gtail":       0.01,
+    "is_input":    0.01,   "vt_input":    0.005,  "n_input":     0.01,
+    "is_stackcas": 0.01,   "vt_stackcas": 0.005,  "n_stackcas":  0.01,
+    "is_mirror":   0.03,   "vt_mirror":   0.01,   "n_mirror":    0.04,
+    "is_cascode":  0.1,    "vt_cascode":  0.03,   "n_cascode":   0.03,
+    "is_nmirror":  0.1,    "vt_nmirror":  0.01,   "n_nmirror":   0.02,
+    "ilimit_nmirror": 0.1, "sharp_nmirror": 0.02,
+    "gdrive_source": 0.01, "gdrive_sink": 0.02,
+    "gout_slope":  0.01,
+    "gfloor":      0.01,   "vfloor":      0.005,  "sfloor":      0.005,
+    "gceiling":    0.005,  "vceiling":    0.001,  "sceiling":    0.005,
+    "cgate":       0.05,   "cgate_on":    0.05,   "vgate_on":    0.01,  "sgate_on":   0.1,
+    "cstack":      1e-3,   "crep_source": 1e-3,   "crep_drain":  1e-3,
+    "cgate_fold":  0.01,   "cgate_triode": 0.01,  "vgate_triode": 0.01, "sgate_triode": 0.01,
+    "ccascode":    0.15,   "ccascode_on": 0.05,   "vcascode_on": 0.01,  "scascode_on": 0.01,
+    "cfold":       0.05,   "cnmirror":    1e-3,   "ctail":       1e-3,
+    "cin":         1e-3,   "cinout":      1e-3,   "cout":        1e-3,
+}
 
+# Parameters near zero, compared in their own unit
+ABSOLUTE = {"cgate_stack": 1e-18, "voffset": 20e-6}
 
-# ------------------------------------------------------------------------------
-# Synthetic characterisation
-# ------------------------------------------------------------------------------
-
-def level_values(parameters):
-    return [getattr(parameters, name) for name in model.LEVEL_NAMES]
-
-
-def drive_values(parameters):
-    return [getattr(parameters, name) for name in model.DRIVE_NAMES]
-
-
-def output_sweep(parameters):
-    vout = np.arange(model.RANGE_MARGIN, VDD - model.RANGE_MARGIN + 1e-9, 2e-3)
-    return vout, level_current(vout, parameters.vmid, *level_values(parameters))
-
-
-def transfer_sweeps(parameters):
-    vinn = np.arange(VCM - model.TRANSFER_REACH, VCM + model.TRANSFER_REACH + 1e-9, 1e-3)
-    traces = []
-    for level in model.TRANSFER_LEVELS:
-        drive = drive_current(VCM - vinn, *drive_values(parameters))
-        traces.append(output_drive(drive, level, parameters.vmid, parameters.gdrive)
-                      + level_current(level, parameters.vmid, *level_values(parameters)))
-    return vinn, traces
-
-
-def ac_sweeps(parameters):
-    frequency = np.logspace(3, 9, 121)
-    omega = 2 * np.pi * frequency
-    gm = transconductance(frequency, parameters.gm + parameters.gtail, parameters.fpole,
-                          parameters.fzero)
-    gout = -parameters.gout - parameters.gout_slope * (model.AC_LEVEL - parameters.vmid)
-    return {
-        "frequency": frequency,
-        "input_out": -gm + 1j * omega * parameters.cinout,
-        "input_inn": -1j * omega * (parameters.cin + parameters.cinout),
-        "output_out": -(-gout + 1j * omega * (parameters.cout + parameters.cinout)),
-        "output_inn": 1j * omega * parameters.cinout,
-    }
-
-
-def step_run(parameters):
-    points = [float(value) for value in model.input_steps(VCM).split()]
-    time = np.arange(0, 2e-6, 0.2e-9)
-    vinn = np.interp(time, points[0::2], points[1::2])
-    response = model.step_response(time, VCM - vinn,
-                                   lambda vid: drive_current(vid, *drive_values(parameters)),
-                                   parameters.fpole, parameters.fzero, parameters.vslow)
-    current = (output_drive(response, model.AC_LEVEL, parameters.vmid, parameters.gdrive)
-               + level_current(model.AC_LEVEL, parameters.vmid, *level_values(parameters)))
-    return time, vinn, current
-
-
-def write_characterisation(folder, parameters, binary=True):
-    write_raw(folder / "quiescent.raw", {"vsup_ota#branch": [-parameters.iquiescent]},
-              binary, "Operating Point")
-    vout, current = output_sweep(parameters)
-    write_raw(folder / "output.raw", {"v(v-sweep)": vout, "vout#branch": current}, binary,
-              "DC transfer characteristic")
-    vinn, traces = transfer_sweeps(parameters)
-    for index, trace in enumerate(traces):
-        write_raw(folder / f"transfer_{index}.raw", {"v(v-sweep)": vinn, "vout#branch": trace},
-                  binary, "DC transfer characteristic")
-    ac = ac_sweeps(parameters)
-    frequency = ac["frequency"].astype(complex)
-    write_raw(folder / "input_ac.raw", {"frequency": frequency, "vout#branch": ac["input_out"],
-                                        "vinn#branch": ac["input_inn"]}, binary, "AC Analysis")
-    write_raw(folder / "output_ac.raw", {"frequency": frequency,
-                                         "vout#branch": ac["output_out"],
-                                         "vinn#branch": ac["output_inn"]}, binary, "AC Analysis")
-    time, vinn, current = step_run(parameters)
-    write_raw(folder / "steps.raw", {"time": time, "v(inn)": vinn, "vout#branch": current},
-              binary, "Transient Analysis")
-    return folder
+# Parameters that the fit derives from the rest levels (test_fit_derives_the_rest_values)
+DERIVED = {"vmid", "vtail_rest", "gout", "imid", "iother"}
 
 
 def mismatches(fitted, known):
@@ -119,192 +86,354 @@ def mismatches(fitted, known):
     missed = {}
     for name, tolerance in TOLERANCE.items():
         want, got = getattr(known, name), getattr(fitted, name)
-        if abs(got - want) > tolerance * abs(want):
+        if not abs(got - want) <= tolerance * abs(want):
+            missed[name] = (want, got)
+    for name, tolerance in ABSOLUTE.items():
+        want, got = getattr(known, name), getattr(fitted, name)
+        if not abs(got - want) <= tolerance:
             missed[name] = (want, got)
     return missed
+
+
+# ------------------------------------------------------------------------------
+# Characterisations of the compiled model
+# ------------------------------------------------------------------------------
+
+def characterised(folder, parameters):
+    """The bench's own decks run on the compiled model with an ideal bias."""
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is missing: run make model")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    characterise(folder, HEADER, BIAS, VDD, VCM, parameters)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def known_run(tmp_path_factory):
+    return characterised(tmp_path_factory.mktemp("model") / "known", KNOWN)
+
+
+@pytest.fixture(scope="module")
+def known_fit(known_run):
+    return fit_folder(known_run, VDD, VCM, TEMPERATURE)
+
+
+@pytest.fixture(scope="module")
+def halved_run(tmp_path_factory):
+    halved = replace(KNOWN, cgate=0.5 * KNOWN.cgate, cgate_on=0.5 * KNOWN.cgate_on)
+    return characterised(tmp_path_factory.mktemp("model") / "halved", halved)
+
+
+@pytest.fixture(scope="module")
+def doubled_run(tmp_path_factory):
+    doubled = replace(KNOWN, is_pair=2 * KNOWN.is_pair)
+    return characterised(tmp_path_factory.mktemp("model") / "doubled", doubled)
+
+
+@pytest.fixture(scope="module")
+def refit_run(tmp_path_factory, known_fit):
+    return characterised(tmp_path_factory.mktemp("model") / "refit", known_fit)
+
+
+@pytest.fixture
+def copy(known_run, tmp_path):
+    return shutil.copytree(known_run, tmp_path / "run")
+
+
+def rest_drive(parameters, rest):
+    """Current of M6 less that of M10 at the rest levels, as the model computes it."""
+    ut = thermal_voltage(TEMPERATURE)
+    source = channel(parameters.is_cascode, parameters.vt_cascode, parameters.n_cascode,
+                     VDD - rest["vcp"], VDD - rest["x2"], 10.0, ut)
+    sink = nmirror_current(rest["y1"], parameters.is_nmirror, parameters.vt_nmirror,
+                           parameters.n_nmirror, parameters.ilimit_nmirror,
+                           parameters.sharp_nmirror, ut)
+    return float(source), float(sink)
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("binary", [True, False])
-def test_fit_recovers_known_parameters(tmp_path, binary):
-    fitted = fit_folder(write_characterisation(tmp_path, KNOWN, binary), VCM)
-    assert mismatches(fitted, KNOWN) == {}
-    assert abs(fitted.voffset - KNOWN.voffset) < 20e-6
+def test_fit_recovers_known_parameters(known_fit):
+    compared = set(TOLERANCE) | set(ABSOLUTE) | DERIVED
+    assert compared == {field.name for field in fields(Parameters)}
+    assert mismatches(known_fit, KNOWN) == {}
 
 
-def test_doubled_gm_is_told_apart(tmp_path):
-    doubled = replace(KNOWN, gm=2 * KNOWN.gm)
-    fitted = fit_folder(write_characterisation(tmp_path, doubled), VCM)
-    assert fitted.gm == pytest.approx(2 * KNOWN.gm, rel=0.01)
-    assert "gm" in mismatches(fitted, KNOWN)
+def test_fit_derives_the_rest_values(known_run, known_fit):
+    rest = rest_levels(known_run)
+    source, sink = rest_drive(KNOWN, rest)
+
+    # vmid is the middle of the output sweep, vtail_rest the tail at rest
+    assert known_fit.vmid == pytest.approx(0.5 * VDD, abs=1e-9)
+    assert known_fit.vtail_rest == pytest.approx(rest["tail"], abs=1e-9)
+
+    # The output sweep runs with the rest drive on; the fit takes the drive
+    # conductance of that drive out of gout again.
+    assert known_fit.gout == pytest.approx(KNOWN.gout, rel=0.01, abs=0)
+
+    # imid and iother are small remainders of branch currents that the fitted
+    # device laws give to a few percent only.
+    assert abs(known_fit.imid - KNOWN.imid) < 0.03 * source
+    assert abs(known_fit.iother - KNOWN.iother) < 0.03 * rest["supply"]
 
 
-def test_card_with_doubled_gm_misses_the_curves():
-    vinn, traces = transfer_sweeps(KNOWN)
-    vid = VCM - vinn
-    rest = level_current(np.array(model.TRANSFER_LEVELS), KNOWN.vmid, *level_values(KNOWN))
-    wrong = replace(KNOWN, gm=2 * KNOWN.gm)
-    worst = 0.0
-    for level, trace, offset in zip(model.TRANSFER_LEVELS, traces, rest):
-        predicted = output_drive(drive_current(vid, *drive_values(wrong)), level, KNOWN.vmid,
-                                 KNOWN.gdrive) + offset
-        worst = max(worst, model.residual_share(trace, predicted))
-    assert worst > model.TRANSFER_RESIDUAL
+def test_nmirror_curve_is_recovered(known_run, known_fit):
+    _, y1 = sweep(known_run / "sink_1.raw", "v(xota.y1)")
+    ut = thermal_voltage(TEMPERATURE)
+    levels = np.linspace(0.25, y1.max(), 50)
+    names = ["is_nmirror", "vt_nmirror", "n_nmirror", "ilimit_nmirror", "sharp_nmirror"]
+    want = nmirror_current(levels, *[getattr(KNOWN, name) for name in names], ut)
+    got = nmirror_current(levels, *[getattr(known_fit, name) for name in names], ut)
+    assert np.abs(got - want).max() < 0.02 * want.max()
 
 
-def test_swapped_input_polarity_fails(tmp_path):
-    vinn, traces = transfer_sweeps(KNOWN)
-    vid = (VCM - vinn)[::-1]
-    swapped = [-trace[::-1] for trace in traces]
-    with pytest.raises(ModelError, match="polarity is swapped"):
-        fit_drive(vid, swapped, model.TRANSFER_LEVELS, KNOWN.vmid)
-
-
-def test_swapped_output_sweep_fails():
-    vout, current = output_sweep(KNOWN)
-    with pytest.raises(ModelError, match="does not fall from sourced to sunk"):
-        fit_level(vout, -current, (VCM - 0.5, VCM + 0.1))
-
-
-def test_swapped_ac_sign_fails():
-    ac = ac_sweeps(KNOWN)
-    with pytest.raises(ModelError, match="wrong sign"):
-        fit_dynamics(ac["frequency"], -ac["input_out"], ac["input_inn"], ac["output_out"],
-                     ac["output_inn"], KNOWN.gm + KNOWN.gtail)
-
-
-def test_ac_gm_far_from_dc_slope_fails():
-    ac = ac_sweeps(KNOWN)
-    with pytest.raises(ModelError, match="differs from the DC slope"):
-        fit_dynamics(ac["frequency"], ac["input_out"], ac["input_inn"], ac["output_out"],
-                     ac["output_inn"], 2 * (KNOWN.gm + KNOWN.gtail))
-
-
-def test_step_run_without_the_steps_fails():
-    time, vinn, current = step_run(KNOWN)
-    with pytest.raises(ModelError, match="swings only"):
-        model.fit_slowing(time, np.zeros_like(time), current, lambda vid: 0 * vid,
-                          lambda current: current, KNOWN.fpole, KNOWN.fzero)
-
-
-def test_transfer_shape_the_model_cannot_follow_fails():
-    vinn, traces = transfer_sweeps(KNOWN)
-    vid = VCM - vinn
-    order = np.argsort(vid)
-    # a step of 10 uA at 0.1 V, which no smooth drive curve follows
-    bent = [trace[order] + 10e-6 * (vid[order] > 0.1) for trace in traces]
-    with pytest.raises(ModelError, match="transfer fit misses"):
-        fit_drive(vid[order], bent, model.TRANSFER_LEVELS, KNOWN.vmid)
+def test_gate_capacitance_within_five_percent(known_run, known_fit):
+    vsg = VDD - gate_levels(rest_levels(known_run))
+    want = capacitance_step(vsg, *[getattr(KNOWN, name) for name in GATE_NAMES])
+    got = capacitance_step(vsg, *[getattr(known_fit, name) for name in GATE_NAMES])
+    assert np.abs(got / want - 1).max() < 0.05
 
 
 # ------------------------------------------------------------------------------
-# Missing and broken simulation output
+# Changed models told apart
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["quiescent.raw", "output.raw", "transfer_1.raw",
-                                  "input_ac.raw", "output_ac.raw", "steps.raw"])
-def test_missing_file_fails(tmp_path, name):
-    folder = write_characterisation(tmp_path, KNOWN)
-    (folder / name).unlink()
-    with pytest.raises(RawError, match="cannot read"):
-        fit_folder(folder, VCM)
+def test_doubled_pair_current_is_told_apart(doubled_run):
+    fitted = fit_folder(doubled_run, VDD, VCM, TEMPERATURE)
+    assert fitted.is_pair == pytest.approx(2 * KNOWN.is_pair, rel=TOLERANCE["is_pair"], abs=0)
+    assert "is_pair" in mismatches(fitted, KNOWN)
 
 
-def test_truncated_file_fails(tmp_path):
-    folder = write_characterisation(tmp_path, KNOWN)
-    content = (folder / "output.raw").read_bytes()
-    (folder / "output.raw").write_bytes(content[:-100])
-    with pytest.raises(RawError, match="truncated"):
-        fit_folder(folder, VCM)
+def test_halved_gate_capacitance_is_told_apart(halved_run):
+    fitted = fit_folder(halved_run, VDD, VCM, TEMPERATURE)
+    assert fitted.cgate == pytest.approx(0.5 * KNOWN.cgate, rel=0.1, abs=0)
+    assert fitted.cgate_on == pytest.approx(0.5 * KNOWN.cgate_on, rel=0.1, abs=0)
+    missed = mismatches(fitted, KNOWN)
+    assert "cgate" in missed and "cgate_on" in missed
 
 
-def test_missing_vector_fails(tmp_path):
-    folder = write_characterisation(tmp_path, KNOWN)
-    vinn, traces = transfer_sweeps(KNOWN)
-    write_raw(folder / "transfer_2.raw", {"v(v-sweep)": vinn, "vinn#branch": traces[2]},
-              True, "DC transfer characteristic")
-    with pytest.raises(RawError, match="vout#branch is missing"):
-        fit_folder(folder, VCM)
+def test_check_tells_the_halved_gate_apart(known_run, halved_run, refit_run, monkeypatch):
+    # The refitted model passes the check, the halved gate does not
+    refit = check_model(known_run, refit_run)
+    with pytest.raises(ModelError, match="misses the transistors"):
+        check_model(known_run, halved_run)
 
-
-def test_transfer_without_points_near_zero_fails(tmp_path):
-    vinn, traces = transfer_sweeps(KNOWN)
-    vid = VCM - vinn
-    keep = np.abs(vid) > 0.02
-    order = np.argsort(vid[keep])
-    with pytest.raises(ModelError, match="too few points"):
-        fit_drive(vid[keep][order], [trace[keep][order] for trace in traces],
-                  model.TRANSFER_LEVELS, KNOWN.vmid)
-
-
-def test_garbled_value_fails(tmp_path):
-    folder = write_characterisation(tmp_path, KNOWN, binary=False)
-    text = (folder / "output_ac.raw").read_text()
-    position = text.index("Values:") + 200
-    (folder / "output_ac.raw").write_text(text[:position] + "x" + text[position + 1:])
-    with pytest.raises(RawError):
-        fit_folder(folder, VCM)
+    # Lift the limits to read the residuals of the halved gate
+    for limit in ("TRANSFER_RESIDUAL", "AC_RESIDUAL", "STEP_RESIDUAL"):
+        monkeypatch.setattr(model, limit, np.inf)
+    itself = check_model(known_run, known_run)
+    halved = check_model(known_run, halved_run)
+    assert itself["check_steps_pct"] == 0.0
+    assert halved["check_steps_pct"] > 5 * refit["check_steps_pct"]
 
 
 # ------------------------------------------------------------------------------
 # Compiled model against the equations
 # ------------------------------------------------------------------------------
 
-MODEL_DECK = """compiled OTA model against its equations
+FORCED_NETS = ["vdd", "inp", "inn", "out", "vcp", "vrep", "g3", "g4", "n3", "n4", "x1",
+               "x2", "y1", "tail"]
+
+# Levels of each run. The first is near rest. In the next two every branch is
+# off but the tail (and M6 above the ceiling), so that the small terms of the
+# output and the tail count. Then the OTA sinks hard and sources hard, and the
+# last reverses channels (n3 under g3, g4 under the tail) with the output on
+# its floor and M9 near its limit.
+LEVEL_SETS = [
+    dict(vdd=1.2, inp=0.75, inn=0.75, out=0.55, vcp=0.5574, vrep=0.5723, g3=0.811,
+         g4=0.812, n3=1.119, n4=1.118, x1=1.018, x2=1.020, y1=0.276, tail=0.457),
+    dict(vdd=1.2, inp=0.20, inn=0.20, out=0.15, vcp=0.5574, vrep=0.5723, g3=1.15,
+         g4=1.15, n3=1.15, n4=1.15, x1=0.60, x2=0.60, y1=0.10, tail=0.25),
+    dict(vdd=1.2, inp=0.20, inn=0.20, out=1.12, vcp=0.5574, vrep=0.5723, g3=1.15,
+         g4=1.15, n3=1.15, n4=1.15, x1=0.60, x2=1.05, y1=0.10, tail=0.25),
+    dict(vdd=1.2, inp=0.75, inn=0.95, out=0.35, vcp=0.55, vrep=0.57, g3=0.95, g4=0.55,
+         n3=1.15, n4=0.95, x1=1.10, x2=0.60, y1=0.45, tail=0.50),
+    dict(vdd=1.3, inp=0.75, inn=0.55, out=0.95, vcp=0.60, vrep=0.62, g3=0.55, g4=0.95,
+         n3=0.90, n4=1.15, x1=0.50, x2=1.10, y1=0.05, tail=0.42),
+    dict(vdd=1.1, inp=0.60, inn=0.90, out=0.08, vcp=0.60, vrep=0.60, g3=1.00, g4=0.30,
+         n3=0.80, n4=0.70, x1=0.90, x2=0.30, y1=0.70, tail=0.45),
+]
+
+FORCED_DECK = """compiled OTA model with every net forced
+.include {header}
 {card}
-vinp inp 0 dc {vcm}
-vinn inn 0 dc {vcm}
-vout out 0 dc {level}
-vsup vdd 0 dc {vdd}
-nota vdd 0 inp inn out bias bias bias bias ota_fit
-rbias bias 0 1meg
+{cell}
+xota  vdd 0 inp inn out vbn vcn vcp vrep eupslew_ota_model
+rbn   vbn 0 1meg
+rcn   vcn 0 1meg
+{sources}
 .control
-set num_threads=1
-pre_osdi {osdi}
-dc vinn {low} {high} 5m
-wrdata transfer.txt i(vout)
-alter vinn dc={vcm}
-dc vout 0.1 1.0 10m
-wrdata output.txt i(vout)
+{runs}
 .endc
 .end
 """
 
 
+def forced_net(net):
+    return net if net in ("vdd", "inp", "inn", "out", "vcp", "vrep") else f"xota.{net}"
+
+
+def forced_deck():
+    sources = "\n".join(f"vforce_{net} {forced_net(net)} 0 dc {LEVEL_SETS[0][net]}"
+                        for net in FORCED_NETS)
+    currents = " ".join(f"i(vforce_{net})" for net in FORCED_NETS)
+    runs = []
+    for index, levels in enumerate(LEVEL_SETS):
+        runs += [f"alter vforce_{net} dc={levels[net]}" for net in FORCED_NETS]
+        runs += ["op", f"write levels_{index}.raw {currents}"]
+    return FORCED_DECK.format(header=HEADER, card=KNOWN.card(), cell=MODEL_CELL,
+                              sources=sources, runs="\n".join(runs))
+
+
+def node_currents(p, v):
+    """Current that the model drives into each net, from the equations of the fit."""
+    ut = thermal_voltage(TEMPERATURE)
+
+    def sg(net):
+        return v["vdd"] - v[net]
+
+    # input pair and tail
+    pair = (p.is_pair, p.vt_pair, p.n_pair, p.dibl_pair)
+    m1a = pair_current(*pair, v["inp"] + p.voffset, v["tail"], v["g3"], ut)
+    m1b = pair_current(*pair, v["inp"] + p.voffset, v["tail"], v["x1"], ut)
+    m2a = pair_current(*pair, v["inn"], v["tail"], v["g4"], ut)
+    m2b = pair_current(*pair, v["inn"], v["tail"], v["x2"], ut)
+    mt = p.itail + p.gtail * (v["tail"] - p.vtail_rest)
+
+    # mirror stacks and outputs, PMOS levels from vdd
+    stack = (p.is_input, p.vt_input, p.n_input)
+    cascode = (p.is_stackcas, p.vt_stackcas, p.n_stackcas)
+    mirror = (p.is_mirror, p.vt_mirror, p.n_mirror)
+    m3b = channel(*stack, sg("g3"), 0.0, sg("n3"), ut)
+    m4b = channel(*stack, sg("g4"), 0.0, sg("n4"), ut)
+    m3c = channel(*cascode, sg("vrep"), sg("n3"), sg("g3"), ut)
+    m4c = channel(*cascode, sg("vrep"), sg("n4"), sg("g4"), ut)
+    m3a = channel(*mirror, sg("g3"), 0.0, sg("x2"), ut)
+    m4a = channel(*mirror, sg("g4"), 0.0, sg("x1"), ut)
+
+    # cascodes and NMOS mirror; M6 is modelled in saturation
+    folded = (p.is_cascode, p.vt_cascode, p.n_cascode)
+    m5 = channel(*folded, sg("vcp"), sg("x1"), sg("y1"), ut)
+    m6 = channel(*folded, sg("vcp"), sg("x2"), 10.0, ut)
+    m10 = nmirror_current(v["y1"], p.is_nmirror, p.vt_nmirror, p.n_nmirror,
+                          p.ilimit_nmirror, p.sharp_nmirror, ut)
+
+    # output level and drive
+    drive = m6 - m10
+    surplus = np.sqrt(drive ** 2 + 1e-18)
+    load = (level_current(v["out"], p.vmid, *[getattr(p, name) for name in LEVEL_NAMES])
+            - (p.gdrive_source * 0.5 * (surplus + drive)
+               + p.gdrive_sink * 0.5 * (surplus - drive)) * (v["out"] - p.vmid))
+
+    return {"vdd": -(m3b + m4b + m3a + m4a + p.iother),
+            "inp": 0.0, "inn": 0.0, "vcp": 0.0, "vrep": 0.0,
+            "n3": m3b - m3c, "g3": m3c - m1a, "n4": m4b - m4c, "g4": m4c - m2a,
+            "x1": m4a - m1b - m5, "y1": m5 - m10, "x2": m3a - m2b - m6,
+            "tail": m1a + m1b + m2a + m2b - mt, "out": m6 - m10 + load}
+
+
 def test_compiled_model_follows_the_equations(tmp_path):
     assert OSDI.is_file(), f"{OSDI} is missing: run make model"
-    level = 0.45
-    deck = MODEL_DECK.format(card=KNOWN.card(), vcm=VCM, level=level, vdd=VDD, osdi=OSDI,
-                             low=VCM - 0.2, high=VCM + 0.2)
-    (tmp_path / "model.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
+    (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    (tmp_path / "forced.sp").write_text(forced_deck())
+    run = subprocess.run(["ngspice", "-b", "forced.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    # ngspice gives the current into the source, which is what the model sources
-    transfer = np.loadtxt(tmp_path / "transfer.txt")
-    vid = VCM - transfer[:, 0]
-    expected = (output_drive(drive_current(vid, *drive_values(KNOWN)), level, KNOWN.vmid,
-                             KNOWN.gdrive)
-                + level_current(level, KNOWN.vmid, *level_values(KNOWN)))
-    assert np.abs(transfer[:, 1] - expected).max() < 1e-3 * np.abs(expected).max()
+    # A source's current is what the model drives into its net
+    for index, levels in enumerate(LEVEL_SETS):
+        plot = read_raw(tmp_path / f"levels_{index}.raw", "op")
+        expected = node_currents(KNOWN, levels)
+        largest = max(abs(float(current)) for current in expected.values())
+        for net in FORCED_NETS:
+            simulated = float(plot.vector(f"vforce_{net}#branch")[0])
+            assert abs(simulated - expected[net]) < 1e-3 * largest, (index, net)
 
-    output = np.loadtxt(tmp_path / "output.txt")
-    expected = (output_drive(drive_current(0.0, *drive_values(KNOWN)), output[:, 0],
-                             KNOWN.vmid, KNOWN.gdrive)
-                + level_current(output[:, 0], KNOWN.vmid, *level_values(KNOWN)))
-    assert np.abs(output[:, 1] - expected).max() < 1e-10 + 1e-3 * np.abs(expected).max()
+
+# ------------------------------------------------------------------------------
+# Missing and broken simulation output
+# ------------------------------------------------------------------------------
+
+def rewrite(path, analysis="dc", binary=True, change=None):
+    """A raw file written again from what it holds, its vectors changed by change."""
+    plot = read_raw(path, analysis)
+    vectors = {name: plot.data[:, column] for column, name in enumerate(plot.names)}
+    if change is not None:
+        vectors = change(vectors)
+    write_raw(path, vectors, binary, plot.plotname)
+
+
+@pytest.mark.parametrize("name", ["rest.raw", "output.raw", "transfer_1.raw", "input_ac.raw",
+                                  "sink_1.raw", "pair.raw", "drain.raw", "gate_3.raw",
+                                  "node_x1.raw"])
+def test_missing_file_fails(copy, name):
+    (copy / name).unlink()
+    with pytest.raises(RawError, match="cannot read"):
+        fit_folder(copy, VDD, VCM, TEMPERATURE)
+
+
+def test_truncated_file_fails(copy):
+    content = (copy / "sink_1.raw").read_bytes()
+    (copy / "sink_1.raw").write_bytes(content[:-100])
+    with pytest.raises(RawError, match="truncated"):
+        fit_folder(copy, VDD, VCM, TEMPERATURE)
+
+
+def test_missing_vector_fails(copy):
+    def drop(vectors):
+        del vectors["v(xota.tail)"]
+        return vectors
+
+    rewrite(copy / "pair.raw", change=drop)
+    with pytest.raises(RawError, match=r"v\(xota.tail\) is missing"):
+        fit_folder(copy, VDD, VCM, TEMPERATURE)
+
+
+def test_garbled_ascii_value_fails(copy, known_fit):
+    rewrite(copy / "pair.raw", binary=False)
+    fitted = fit_folder(copy, VDD, VCM, TEMPERATURE)
+    for field in fields(Parameters):
+        assert getattr(fitted, field.name) == pytest.approx(getattr(known_fit, field.name),
+                                                            rel=1e-6, abs=1e-21), field.name
+
+    lines = (copy / "pair.raw").read_text().split("\n")
+    value = lines.index("Values:") + 3
+    lines[value] = lines[value].replace("e", "x", 1)
+    (copy / "pair.raw").write_text("\n".join(lines))
+    with pytest.raises(RawError, match="non-numeric"):
+        fit_folder(copy, VDD, VCM, TEMPERATURE)
+
+
+def test_swapped_input_polarity_fails(copy):
+    def exchange(vectors):
+        vectors["i(vg3)"], vectors["i(vg4)"] = vectors["i(vg4)"], vectors["i(vg3)"]
+        return vectors
+
+    rewrite(copy / "pair.raw", change=exchange)
+    with pytest.raises(ModelError, match="polarity is swapped"):
+        fit_folder(copy, VDD, VCM, TEMPERATURE)
+
+
+def test_flipped_output_sweep_fails(copy):
+    def flip(vectors):
+        vectors["i(vout)"] = -vectors["i(vout)"]
+        return vectors
+
+    rewrite(copy / "output.raw", change=flip)
+    with pytest.raises(ModelError, match="does not fall from sourced to sunk"):
+        fit_folder(copy, VDD, VCM, TEMPERATURE)
 
 
 # ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
 
-def cycle(step, settle=500e-9):
-    return {"step": step, "settle": settle, "slope_fall": 3.5e6, "slope_rise": 3.6e6}
+def cycle(step, settle=500e-9, undershoot=0.0):
+    return {"step": step, "settle": settle, "slope_fall": 3.5e6, "slope_rise": 3.6e6,
+            "undershoot": undershoot}
 
 
 def test_straight_steps_have_no_nonlinearity():
@@ -326,9 +455,11 @@ def test_bowed_steps_give_their_deviation():
 
 
 def test_bench_figures_pair_the_charges():
-    model_cycles = [cycle(1e-3 * charge, settle=400e-9 + charge * 1e-12)
+    model_cycles = [cycle(1e-3 * charge, settle=400e-9 + charge * 1e-12,
+                          undershoot=2e-6 * charge)
                     for charge in model.MODEL_CHARGES_FC]
-    transistor_cycles = [cycle(1e-3 * charge + 0.2e-3 * (charge == 200), settle=500e-9)
+    transistor_cycles = [cycle(1e-3 * charge + 0.2e-3 * (charge == 200), settle=500e-9,
+                               undershoot=3e-6 * charge)
                          for charge in model.TRANSISTOR_CHARGES_FC]
     figures = model.bench_figures(model_cycles, transistor_cycles)
     assert figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -336,6 +467,8 @@ def test_bench_figures_pair_the_charges():
     assert figures["settle_error_pct"] == pytest.approx(100 * (500e-9 - 400.4e-9) / 500e-9)
     assert figures["step_model_mv"] == pytest.approx(400.0)
     assert figures["step_transistor_200fc_mv"] == pytest.approx(200.2)
+    assert figures["undershoot_model_mv"] == pytest.approx(0.8)
+    assert figures["undershoot_transistor_mv"] == pytest.approx(1.2)
 
 
 def test_excitation_levels_carry_the_charges():

@@ -4,6 +4,6 @@
 
 `rules_cases.py` draws small GDS cases for `layout/rules.py` into the test's temporary folder. An N+ strip ends 19.9 um and 20.1 um from a long substrate tie, and an n-well beyond it holds a p+ area and an n-tap that must not count. A small N+ box lies 19.9 um from a square tie along a 30 degree line, which an octagon-sized tie would read short. Each spacing rule is drawn just under and just over its limit (0.01 um on Metal1 to Metal5, 0.05 um on the 10 um tier and 0.1 um on TopMetal2), with the wide line once on the left and once on the right of a narrow neighbour. A 0.9 um run on Metal1 and Metal2, a 9.5 um run on the 10 um tier, a 48 um run on TopMetal2 and a 0.28 um wide Metal1 line must not count, while a 0.21 um notch in a U-shaped Metal1 polygon must. Every metal case also holds an N+ area 2 um from a tie, because the script refuses a layout without either. A missing or unreadable file, a file without cells or shapes, a file with two top cells and layouts without N+ area or without a tie must make the script fail. No GDS file is committed.
 
-`coupling.spice` is a short netlist in the form that the extraction writes, with 2.05 fF between inn and out of `eupslew_ota` in three capacitors (1.5 fF, 250 aF and 0.3e-15 F, in both node orders and both letter cases) and a 1 pF capacitor between the same net names in another cell, which must not count. The tests also garble one value, ask for a cell or a net that is not there, and give a missing and an empty file, each of which must make `python3 -m eupslew.coupling` fail. The synthetic step waveforms of `tests/synthetic.py` carry the range fixture's current, with a floor and a ceiling where the output conductance doubles, and an optional overshoot of the reset recovery.
+`coupling.spice` is a short netlist in the form that the extraction writes, with 2.05 fF between inn and out of `eupslew_ota` in three capacitors (1.5 fF, 250 aF and 0.3e-15 F, in both node orders and both letter cases) and a 1 pF capacitor between the same net names in another cell, which must not count. The tests also garble one value, ask for a cell or a net that is not there, and give a missing and an empty file, each of which must make `python3 -m eupslew.coupling` fail. The synthetic step waveforms of `tests/synthetic.py` carry the range fixture's current, with a floor and a ceiling where the output conductance doubles, and an optional overshoot of the reset recovery. A cycle can also carry an undershoot of the integrate phase, a dip of the output centred 500 ns after the excitation edge and 60 ns wide.
 
-The model fit is tested on synthetic characterisations that `tests/test_model.py` writes at test time from the model's own equations with known parameters: the output sweep, three transfer sweeps, the two AC runs and the step run, in binary and ASCII raw files. The tests also double gm, swap the input and output polarities, bend the transfer curve beyond what the model can follow, remove the points near zero input, and delete, truncate or garble the files.
+The model fit is tested on characterisations of the compiled model itself with known parameters, those of a fit of the extracted OTA at tt. `tests/test_model.py` runs the bench's own characterisation decks on it, with `model_header.spice` in place of the kit's header (1.2 V, vcm 0.75 V, 27 C) and `ideal_bias.spice` in place of the extracted bias generator. That bias generator is a set of ideal sources at the bias levels of the typical corner, each behind 1 kOhm so that the held deck can force the bias nets too. The fit must recover the known parameters, and a model with the mirror gate capacitance halved or the input pair current doubled must be told apart (the halved gate also by the step current of the model check). The halved gate capacitance must come out halved, and the fitted mirror gate capacitance must lie within 5% of the known one at every gate level. A run with every net of the model forced compares the compiled model's currents with the equations of the fit. The tests also delete each kind of raw file, truncate one, drop a vector, garble a value in an ASCII copy, exchange the two gate currents of the pair sweep (a swapped input polarity) and flip the sign of the output sweep. No raw file is committed.
