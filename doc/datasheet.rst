@@ -162,14 +162,20 @@ gives the figures below (``make mismatch-step``, kept in
      - ss_hot
      - at most 1500 ns
 
-Each block's shortest bench and the step bench were also run once at the
-crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V
-with the MIM at both ends, and the passives against the transistors). The
-table is in ``doc/results/crossings.md`` (``make crossings``). Every binding
-row holds there but the two that apply at tt alone, and the slowest settling
-is 463 ns. At 1.08 V and 85 C the reset recovery peaks 35 to 50 mV above
-the ceiling of the output range and is compressed there, while it still
-settles within 200 ns.
+Each block's shortest bench, the step bench and the model bench were also
+run once at the crossings of the ranges (slow and cold at 1.32 V, fast and
+hot at 1.08 V with the MIM at both ends, and the passives against the
+transistors) and at two points inside them (ss_mid at 1.14 V and 10 C,
+ff_mid at 1.26 V and 55 C). The table is in ``doc/results/crossings.md``
+(``make crossings`` of 2026-12-24 on commit 1869df7, 14.5 minutes on 8
+cores). Every binding row holds there but the two that apply at tt alone,
+and the slowest settling is 463 ns. At 1.08 V and 85 C the reset recovery
+peaks 35 to 50 mV above the ceiling of the output range and is compressed
+there, while it still settles within 200 ns. The integrate undershoot
+reaches 11.3 mV at ss_cold_hv and 14.7 mV at ss_cold_cmax_rlow, above the
+10 mV of its stretch row, which holds at the five corners. The model is
+fitted at every crossing, and its settling lies 5.8 to 55.4 % from the
+transistors' there (worst at ss_cold_hv).
 
 6 Behavioural model
 ===================
