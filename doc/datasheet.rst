@@ -251,7 +251,7 @@ The model's steps lie within 0.02 % of the span of the transistors', and
 its charge gain is linear to 0.01 % of the span. Its settling meets the
 15 % of the row ``model_settle`` at ss_hot and ff_hot only. At tt it
 settles late, and at the cold corners early, because it undershoots by
-about 1 to 3 mV where the transistors undershoot by 6.6 to 8.7 mV (design
+0.7 to 2.9 mV where the transistors undershoot by 6.6 to 8.7 mV (design
 notes, sections 21 and 22). The model must not be used for settling
 figures. The curve below shows the error of the 0.4 pC step in both views.
 
