@@ -40,7 +40,7 @@ EXCITATION_HOLD    = 1e-6       # after the clock rises, inside the reset phase
 # Characterisation runs
 # ------------------------------------------------------------------------------
 
-# Both decks run on the extracted OTA and, for the check, on the fitted model,
+# The decks run on the extracted OTA and, for the check, on the fitted model,
 # which names its inner nets as the OTA's layout does.
 MODEL_CELL = """.subckt eupslew_ota_model vdd vss inp inn out vbn vcn vcp vrep
 nota vdd vss inp inn out vbn vcn vcp vrep g3 g4 n3 n4 x1 x2 y1 tail ota_fit
@@ -110,6 +110,7 @@ SINK = """alter vout dc={level}
 dc vg4 {highest:.6g} {lowest} -2m
 write sink_{index}.raw i(vout) i(vg3) i(vg4) v(xota.n4) v(xota.x1) v(xota.y1) v(xota.tail)"""
 
+
 def input_steps(vcm):
     """inn held at vcm, stepped away and back, sinking first, then sourcing."""
     points = [f"0 {vcm:.6g}"]
@@ -121,9 +122,15 @@ def input_steps(vcm):
     return " ".join(points)
 
 
+def model_view(parameters):
+    """The OTA cell to place and the lines that define it: the transistors or the model."""
+    if parameters is None:
+        return "eupslew_ota", ""
+    return "eupslew_ota_model", parameters.card() + "\n" + MODEL_CELL
+
+
 def block_deck(title, header, netlist, vcm, commands, extra="", parameters=None):
-    model = "" if parameters is None else parameters.card() + "\n" + MODEL_CELL
-    ota = "eupslew_ota" if parameters is None else "eupslew_ota_model"
+    ota, model = model_view(parameters)
     return BLOCKS.format(title=title, header=header, netlist=netlist, model=model, ota=ota,
                          steps=input_steps(vcm), ac_level=AC_LEVEL, extra=extra,
                          commands=commands)
@@ -131,7 +138,8 @@ def block_deck(title, header, netlist, vcm, commands, extra="", parameters=None)
 
 def free_deck(header, netlist, vdd, vcm, parameters=None):
     """Operating point, output and transfer sweeps, AC runs and input steps, nothing forced."""
-    rest = " ".join(f"v(xota.{node})" for node in INNER_NETS) + " v(vbn) v(vcn) v(vcp) v(vrep) i(vsup_ota)"
+    rest = " ".join([f"v(xota.{node})" for node in INNER_NETS]
+                    + [f"v({net})" for net in BIAS_NETS] + ["i(vsup_ota)"])
     transfers = "\n".join(TRANSFER.format(level=level, index=index, low=vcm - TRANSFER_REACH,
                                           high=vcm + TRANSFER_REACH)
                           for index, level in enumerate(TRANSFER_LEVELS))
@@ -296,8 +304,7 @@ def excitation(charges, csens, fclk):
 
 
 def amplifier_deck(view, header, netlist, charges, csens, fclk, parameters=None):
-    ota_cell = "eupslew_ota" if parameters is None else "eupslew_ota_model"
-    model = "" if parameters is None else parameters.card() + "\n" + MODEL_CELL
+    ota_cell, model = model_view(parameters)
     return AMPLIFIER.format(view=view, header=header, netlist=netlist, model=model,
                             top=top_level(ota_cell), fixture=ROOT / "benches" / "amplifier_fixture.sp",
                             excitation=excitation(charges, csens, fclk),

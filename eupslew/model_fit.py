@@ -150,10 +150,6 @@ def pair_current(is_, vt, n, dibl, gate, source, drain, ut):
     return channel(is_, vt, n, gate, source, drain, ut)
 
 
-def saturated(is_, vt, n, gate, ut):
-    return is_ * ekv((np.asarray(gate, float) - vt) / (2 * n * ut))
-
-
 def limited(free, limit, sharp):
     """A current that bends over towards its limit."""
     free = np.asarray(free, float)
@@ -377,7 +373,7 @@ def held_levels(folder, rest):
 
 
 def fit_folder(folder, vdd, vcm, temperature):
-    """Model parameters from the raw files of one characterisation (free and forced runs)."""
+    """Model parameters from the raw files of one characterisation (free, forced and held)."""
     folder = Path(folder)
     ut = thermal_voltage(temperature)
     rest = rest_levels(folder)
@@ -392,7 +388,7 @@ def fit_folder(folder, vdd, vcm, temperature):
         return float(level_current(output_level, fitted["vmid"], *level.values()))
 
     # Mirror input stack, the pair on its side held off
-    gate, source_current, stack, out_current, n4, x1, y1, tail = sweep(
+    gate, _, stack, out_current, n4, x1, y1, tail = sweep(
         folder / f"sink_{TRANSFER_LEVELS.index(AC_LEVEL)}.raw", "vg3#branch", "vg4#branch",
         "vout#branch", "v(xota.n4)", "v(xota.x1)", "v(xota.y1)", "v(xota.tail)")
     vsg = vdd - gate
@@ -554,8 +550,6 @@ def fit_folder(folder, vdd, vcm, temperature):
                                            *[fitted[name] for name in CASCODE_NAMES])),
                   cnmirror=total["y1"], ctail=total["tail"])
 
-    # The gate runs leave x1 and n4 free, so each coupling counts there with the
-    # share of the gate's swing that its far end does not follow.
     # With every other net held, the gate's own charge less the couplings that
     # the model carries as capacitors of their own is its capacitance to ground.
     gate_vsg, gate_capacitances = [], []
