@@ -42,9 +42,9 @@ def figure(width=6.4, height=3.4):
     return pyplot.subplots(figsize=(width, height), dpi=100)
 
 
-def save(fig, path, source, run):
+def save(fig, path, source, run, software="python3 -m eupslew.datasheet"):
     fig.tight_layout()
-    fig.savefig(path, metadata={"Software": "python3 -m eupslew.datasheet",
+    fig.savefig(path, metadata={"Software": software,
                                 "Description": f"Generated from {source} of {run}"})
     import matplotlib.pyplot as pyplot
     pyplot.close(fig)
