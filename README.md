@@ -113,20 +113,20 @@ The tests (the layout and the macro from their scripts, the model compiled by Op
 
     make test
 
-`make gds` draws the three KLayout cells, takes the clock generator's GDS from the flow where its sources have changed, assembles the macro, writes its LEF abstract, extracts the four blocks and the macro with `signoff extract`, and writes the top-level wire loads that the benches include (`python3 -m eupslew.wires`, into `build/wires/`, never committed). `make model` compiles the Verilog-A model, `make logic` runs the clock generator's Icarus bench, `make flow` takes the clock generator through ORFS into `build/flow`, `make xschem` netlists the xschem testbench into `build/xschem`, and `make datasheet` draws the datasheet's plots and table from the last run of `make signoff`. `make corners` runs the step bench at the five corners, `make boost` the OTA's large-signal bench, `make crossings` each block's shortest bench, the step bench and the model bench at the crossings and at two points inside the ranges (about 15 minutes on 8 cores), `make mismatch-step` the step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and ss_cold (about 20 minutes on 4 cores), and `make application` the step bench into an ADC track-and-hold at the five corners; the last two are kept out of CI. KLayout, with the kit's PCell library under `$PDK_ROOT`, draws the layout, and xschem netlists the testbench.
+`make gds` draws the three KLayout cells, takes the clock generator's GDS from the flow where its sources have changed, assembles the macro, writes its LEF abstract, extracts the four blocks and the macro with `signoff extract`, and writes the top-level wire loads that the benches include (`python3 -m eupslew.wires`, into `build/wires/`, never committed). `make model` compiles the Verilog-A model, `make logic` runs the clock generator's Icarus bench, `make flow` takes the clock generator through ORFS into `build/flow`, `make xschem` netlists the xschem testbench into `build/xschem`, and `make datasheet` draws the datasheet's plots and table from the last run of `make signoff`. `make corners` runs the step bench at the five corners, `make boost` the OTA's large-signal bench, `make crossings` each block's shortest bench, the step bench and the model bench at the crossings and at two points inside the ranges (about 15 minutes on 8 cores), `make mismatch-step` the step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and ss_cold (about 20 minutes on 4 cores), `make application` the step bench into an ADC track-and-hold at the five corners, and `make psrr` the supply rejection bench of the integrate phase at the five corners, with its table in `doc/results/psrr.md` and its curves in `doc/psrr.png`; the last three are kept out of CI. KLayout, with the kit's PCell library under `$PDK_ROOT`, draws the layout, and xschem netlists the testbench.
 
 ## Repository
 
 | folder | content |
 |---|---|
 | `cells/` | one hand-written subcircuit a block and the macro `eupslew_csa`, which places the four blocks and is the schematic of its LVS |
-| `benches/` | ngspice decks: step (on the blocks with the generated wire loads, and on the whole extracted macro), startup, loop, noise, quiescent, boost (OTA output current and mirror gain), range (output floor and ceiling), bias, clkgen, fb, application (ADC track-and-hold), and the fixtures they share |
+| `benches/` | ngspice decks: step (on the blocks with the generated wire loads, and on the whole extracted macro), startup, loop, noise, quiescent, boost (OTA output current and mirror gain), range (output floor and ceiling), bias, clkgen, fb, application (ADC track-and-hold), psrr (supply rejection of the integrate phase), and the fixtures they share |
 | `model/` | the Verilog-A model of the OTA |
 | `rtl/`, `tb/` | the clock generator's SystemVerilog netlist and its self-checking Icarus testbench |
 | `layout/` | KLayout scripts of the drawn blocks and of the macro, their shared helpers, the LEF writer, the rule script and the picture generator |
 | `xschem/` | the macro's symbol, a testbench that the tests netlist in batch and run at tt, and its xschemrc |
-| `eupslew/` | the raw file reader, the measurement of the step, start-up and range benches, the model's equations and fit (`model_fit.py`) and the model bench (`model.py`), the coupling figure of an extracted netlist, the generator of the top-level wire loads (`wires.py`), and the datasheet's plots and table |
+| `eupslew/` | the raw file reader, the measurement of the step, start-up and range benches, the model's equations and fit (`model_fit.py`) and the model bench (`model.py`), the coupling figure of an extracted netlist, the generator of the top-level wire loads (`wires.py`), the datasheet's plots and table, and the supply rejection plot (`psrr.py`) |
 | `tests/` | pytest suite of the measurements, the model fit, the wire loads, the datasheet table, the rule script and the xschem testbench, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the amplifier and of each drawn block, the locked limits and the pending list |
-| `flow/` | the clock generator's ORFS configuration (floorplan, supply grid and pin places), SDC and flow script, the mismatch, crossing and application configurations of the step bench and the crossing table's generator |
+| `flow/` | the clock generator's ORFS configuration (floorplan, supply grid and pin places), SDC and flow script, the mismatch, crossing and application configurations of the step bench, the configuration of the supply rejection bench and the crossing table's generator |
 | `doc/` | datasheet, design review, design notes, plots and recorded results |
