@@ -2,11 +2,16 @@
 * eupslew_clkgen.spice  two-phase non-overlapping clock generator
 * ==============================================================================
 
-.subckt eupslew_clkgen vdd vss clk rst_n phi_rst phi_rst_b phi_int phi_int_b
+.subckt eupslew_clkgen vdd vss clk rst_n pd phi_rst phi_rst_b phi_int phi_int_b sleep sleep_b
 
 * reset request
 xrequest      request    clk        rst_n        vdd vss sg13g2_nand2b_1       $ clk or not rst_n, so rst_n low forces the reset phase
-xrequest_b    request_b  request                 vdd vss sg13g2_inv_1
+xrequest_b    request_b  request    sleep        vdd vss sg13g2_nor2_1         $ sleep high keeps the reset phase requested
+
+* power-down
+* The flip-flop is clocked by request rather than clk, so sleep changes only
+* once the reset phase is already requested and request_b cannot pulse high.
+xsleep        sleep      sleep_b    request      pd rst_n vdd vss sg13g2_dfrbp_1  $ sleep and sleep_b, about 45 fF each
 
 * cross-coupled phases
 xrst_nor      rst_raw    request_b  int_delayed  vdd vss sg13g2_nor2_1

@@ -8,10 +8,13 @@
 module eupslew_clkgen (
   input  wire clk,
   input  wire rst_n,
+  input  wire pd,
   output wire phi_rst,
   output wire phi_rst_b,
   output wire phi_int,
-  output wire phi_int_b
+  output wire phi_int_b,
+  output wire sleep,
+  output wire sleep_b
 );
 
   wire request, request_b;
@@ -23,9 +26,18 @@ module eupslew_clkgen (
   // Reset request
   // ----------------------------------------------------------------------------
   // Requested while clk is high or rst_n is low, so rst_n low forces the reset
-  // phase whatever clk does.
+  // phase whatever clk does. sleep high holds the request as well.
   sg13g2_nand2b_1 xrequest   (.Y(request),   .A_N(clk), .B(rst_n));
-  sg13g2_inv_1    xrequest_b (.Y(request_b), .A(request));
+  sg13g2_nor2_1   xrequest_b (.Y(request_b), .A(request), .B(sleep));
+
+  // ----------------------------------------------------------------------------
+  // Power-down
+  // ----------------------------------------------------------------------------
+  // pd is taken at the rise of request rather than of clk. sleep then changes
+  // only after the request has risen, so request_b cannot pulse high when sleep
+  // falls. Clocked by clk, the flip-flop raced the request gate at every clk
+  // rise. rst_n low clears it.
+  sg13g2_dfrbp_1  xsleep     (.Q(sleep), .Q_N(sleep_b), .CLK(request), .D(pd), .RESET_B(rst_n));
 
   // ----------------------------------------------------------------------------
   // Cross-coupled phases
