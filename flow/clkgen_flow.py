@@ -27,15 +27,18 @@ NICKNAME = "clkgen"
 # Expected endpoints
 # ------------------------------------------------------------------------------
 
-# Six endpoints carry a bound. Each of the four phase outputs has a maximum
+# Eight endpoints carry a bound. Each of the four phase outputs has a maximum
 # delay from clk and rst_n. Each delay chain ends at the feedback pin of a NOR
 # gate, whose arc to the output is disabled, and has a minimum and a maximum
-# delay. A missing endpoint means a path that OpenSTA left untimed.
+# delay. sleep and sleep_b have a maximum delay from the flip-flop's clock and
+# from rst_n, and sleep a minimum one from rst_n. A missing endpoint means a
+# path that OpenSTA left untimed.
 PHASES = ["phi_rst", "phi_rst_b", "phi_int", "phi_int_b"]
 FEEDBACK = ["xrst_nor/B", "xint_nor/B"]
+SLEEP = ["sleep", "sleep_b"]
 EXPECTED = {
-    "max": set(PHASES + FEEDBACK),
-    "min": set(FEEDBACK),
+    "max": set(PHASES + FEEDBACK + SLEEP),
+    "min": set(FEEDBACK + ["sleep"]),
 }
 CORNERS = ["slow", "fast"]
 GAP_ENDPOINT = "xrst_nor/B"

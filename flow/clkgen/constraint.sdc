@@ -3,7 +3,8 @@
 # ==============================================================================
 
 # Times are in ns and loads in pF, the units of the kit's Liberty. The block
-# has no register and no clock, so every check below is a path delay.
+# has no clock, and its one register takes an asynchronous input, so every
+# check below is a path delay.
 
 # ------------------------------------------------------------------------------
 # Derate
@@ -16,11 +17,12 @@ set_timing_derate -late  1.05
 # Ports
 # ------------------------------------------------------------------------------
 
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk rst_n pd}]
 
 set_load 0.100 [get_ports phi_int]
 set_load 0.030 [get_ports {phi_rst phi_rst_b}]
 set_load 0.020 [get_ports phi_int_b]
+set_load 0.045 [get_ports {sleep sleep_b}]
 
 # ------------------------------------------------------------------------------
 # Loop break
@@ -66,3 +68,21 @@ set_max_delay 1.5 -from [get_pins xdelay_rst/A] -to [get_pins xint_nor/B]
 # ahead of the excitation edge, which needs a 10 ns margin.
 set_max_delay 2.0 -from [get_ports {clk rst_n}] \
   -to [get_ports {phi_rst phi_rst_b phi_int phi_int_b}]
+
+# ------------------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------------------
+
+# pd has no setup or hold bound. The flip-flop takes it at the rise of the
+# request, which then holds the reset phase for the rest of the clk-high half
+# period, so a late or metastable sample moves sleep only inside that phase.
+
+# The paths below start at the clock pin and pass the clear arc, which
+# OpenSTA times only with sta_preset_clear_arcs_enabled set (timing.tcl).
+set_max_delay 1.5 -from [get_pins xsleep/CLK] -to [get_ports {sleep sleep_b}]
+set_max_delay 2.0 -from [get_ports rst_n] -to [get_ports {sleep sleep_b}]
+
+# rst_n falling must raise the request before it clears sleep, or request_b
+# pulses high and phi_rst glitches. The request gate takes about 0.06 ns at
+# the fast corner.
+set_min_delay 0.15 -from [get_ports rst_n] -to [get_ports sleep]

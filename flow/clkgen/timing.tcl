@@ -6,6 +6,9 @@
 # Design at both corners
 # ------------------------------------------------------------------------------
 
+# The sleep flip-flop's clear arc carries the rst_n to sleep paths.
+set sta_preset_clear_arcs_enabled 1
+
 define_corners slow fast
 read_liberty -corner slow $::env(CLKGEN_SLOW_LIB)
 read_liberty -corner fast $::env(CLKGEN_FAST_LIB)
