@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * Included by the step bench and the model bench, which each add the
-* excitation source vexc from exc_src to ground.
+* excitation source vexc from exc_src to ground and the source vpd of pd.
 
 * ------------------------------------------------------------------------------
 * Supply, reference and bias level
@@ -24,6 +24,9 @@ rclk    clk_src clk     100
 vrstn   rstn_src 0      {vdd}
 rrstn   rstn_src rst_n  1k
 
+* Each deck drives pd_src, low unless it powers the amplifier down.
+rpd     pd_src  pd      1k
+
 * ------------------------------------------------------------------------------
 * Sensor
 * ------------------------------------------------------------------------------
@@ -34,6 +37,6 @@ cpar    in      0       {cpar}
 * ------------------------------------------------------------------------------
 * Amplifier and ADC load
 * ------------------------------------------------------------------------------
-xcsa    vdd 0 iref vcm in out clk rst_n phi_int eupslew_csa
+xcsa    vdd 0 iref vcm in out clk rst_n pd phi_int eupslew_csa
 cload   out     0       {cload}
 cadc    phi_int 0       100f

@@ -8,6 +8,7 @@
 * the inner nets in alphabetical order, as eupslew/wires.py writes them.
 .include ../build/wires/eupslew_wires.spice
 
-xwires  vdd 0 iref vcm in out clk rst_n phi_int
-+       xcsa.phi_int_b xcsa.phi_rst xcsa.phi_rst_b xcsa.vbn xcsa.vcn xcsa.vcp xcsa.vrep
+xwires  vdd 0 iref vcm in out clk rst_n pd phi_int
++       xcsa.phi_int_b xcsa.phi_rst xcsa.phi_rst_b xcsa.sleep xcsa.sleep_b
++       xcsa.vbn xcsa.vcn xcsa.vcp xcsa.vrep
 +       eupslew_wires

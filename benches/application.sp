@@ -7,6 +7,7 @@
 
 .include amplifier_fixture.sp
 .include amplifier_wires.sp
+vpd     pd_src  0       0
 
 * The excitation rises 50 ns after the clock falls and returns 1 us after
 * the clock rises, while the reset switch is closed.

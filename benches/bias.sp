@@ -19,8 +19,8 @@ iiref     vdd       iref     1u
 vinp      inp_src   0        {vcm}
 rinp      inp_src   inp      1k
 rinn      inp_src   inn      1k
-xbias     vdd 0 iref vbn vcn vcp vrep                  eupslew_bias
-xota      vdd_ota 0 inp inn out vbn vcn vcp vrep       eupslew_ota
+xbias     vdd 0 iref vbn vcn vcp vrep 0 vdd            eupslew_bias
+xota      vdd_ota 0 inp inn out vbn vcn vcp vrep 0 vdd_ota eupslew_ota
 vout      out       0        {vcm}
 
 .control

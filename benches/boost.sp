@@ -18,8 +18,8 @@ rinn    inn_src inn     1k
 * ------------------------------------------------------------------------------
 * Blocks, output held by a source
 * ------------------------------------------------------------------------------
-xbias   vdd 0 iref vbn vcn vcp vrep               eupslew_bias
-xota    vdd 0 inp inn out vbn vcn vcp vrep        eupslew_ota
+xbias   vdd 0 iref vbn vcn vcp vrep 0 vdd         eupslew_bias
+xota    vdd 0 inp inn out vbn vcn vcp vrep 0 vdd  eupslew_ota
 vout    out     0       {0.6 + 0}
 
 * Extra current drawn from the mirror input M3B. With both inputs at vcm it

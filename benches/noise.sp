@@ -12,9 +12,11 @@
 * The blocks are placed here rather than through eupslew_csa, to share the
 * integrate-phase DC path of the loop bench.
 * The macro's wire loads go on the same nets, and those of the clock
-* generator's nets, which this bench does not place, on vss.
+* generator's nets, which this bench does not place, on the level each
+* holds while the amplifier runs (sleep_b on vdd, the rest on vss).
 .include ../build/wires/eupslew_wires.spice
-xwires     vdd vss iref vcm in out vss vss vss vss phi_rst phi_rst_b vbn vcn vcp vrep
+xwires     vdd vss iref vcm in out vss vss vss vss vss phi_rst phi_rst_b vss vdd
++          vbn vcn vcp vrep
 +          eupslew_wires
 
 * ------------------------------------------------------------------------------
@@ -47,8 +49,8 @@ cpar       in         0          {cpar}
 * ------------------------------------------------------------------------------
 * Amplifier and load
 * ------------------------------------------------------------------------------
-xbias      vdd vss iref vbn vcn vcp vrep                eupslew_bias
-xota       vdd vss vcm in out vbn vcn vcp vrep          eupslew_ota
+xbias      vdd vss iref vbn vcn vcp vrep vss vdd        eupslew_bias
+xota       vdd vss vcm in out vbn vcn vcp vrep vss vdd  eupslew_ota
 xfb        vdd vss in out phi_rst phi_rst_b             eupslew_fb
 cload      out        0          {cload}
 

@@ -6,9 +6,11 @@
 .include ../cells/eupslew_csa.spice
 
 * The blocks are placed as in the loop bench, with the macro's wire loads on
-* the same nets and those of the clock generator's nets on vss.
+* the same nets and those of the clock generator's nets on the level each
+* holds while the amplifier runs (sleep_b on vdd, the rest on vss).
 .include ../build/wires/eupslew_wires.spice
-xwires     vdd vss iref vcm in out vss vss vss vss phi_rst phi_rst_b vbn vcn vcp vrep
+xwires     vdd vss iref vcm in out vss vss vss vss vss phi_rst phi_rst_b vss vdd
++          vbn vcn vcp vrep
 +          eupslew_wires
 
 * ------------------------------------------------------------------------------
@@ -42,8 +44,8 @@ cpar       in         0          {cpar}
 * ------------------------------------------------------------------------------
 * Amplifier and load
 * ------------------------------------------------------------------------------
-xbias      vdd vss iref vbn vcn vcp vrep                eupslew_bias
-xota       vdd vss vcm in out vbn vcn vcp vrep          eupslew_ota
+xbias      vdd vss iref vbn vcn vcp vrep vss vdd        eupslew_bias
+xota       vdd vss vcm in out vbn vcn vcp vrep vss vdd  eupslew_ota
 xfb        vdd vss in out phi_rst phi_rst_b             eupslew_fb
 cload      out        0          {cload}
 

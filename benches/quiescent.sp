@@ -22,6 +22,7 @@ vclk    clk_src 0       0
 rclk    clk_src clk     100
 vrstn   rstn_src 0      0
 rrstn   rstn_src rst_n  1k
+vpd     pd      0       0
 
 * ------------------------------------------------------------------------------
 * Sensor and loads
@@ -30,7 +31,7 @@ vexc    exc_src 0       0
 rexc    exc_src exc     100
 csens   exc     in      {csens}
 cpar    in      0       {cpar}
-xcsa    vdd 0 iref vcm in out clk rst_n phi_int eupslew_csa
+xcsa    vdd 0 iref vcm in out clk rst_n pd phi_int eupslew_csa
 .include amplifier_wires.sp
 cload   out     0       {cload}
 cadc    phi_int 0       100f

@@ -8,5 +8,5 @@
 vsup_range  vdd_range   0  {vdd}
 iiref_range vdd_range   iref_range  1u
 vcm_range   cm_range    0  {vcm}
-xbias_range vdd_range 0 iref_range vbn_range vcn_range vcp_range vrep_range  eupslew_bias
-xota_range  vdd_range 0 cm_range cm_range out_range vbn_range vcn_range vcp_range vrep_range  eupslew_ota
+xbias_range vdd_range 0 iref_range vbn_range vcn_range vcp_range vrep_range 0 vdd_range  eupslew_bias
+xota_range  vdd_range 0 cm_range cm_range out_range vbn_range vcn_range vcp_range vrep_range 0 vdd_range  eupslew_ota

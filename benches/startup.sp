@@ -22,6 +22,7 @@ rvcm    vcm_src vcm     1k
 * first packet follows 50 ns after that.
 vrstn   rstn_src 0      pulse(0 {vdd} 3u 2n 2n 1 2)
 rrstn   rstn_src rst_n  1k
+vpd     pd      0       0
 vclk    clk_src 0       pulse({vdd} 0 5u 2n 2n {0.5/fclk - 2n} {1/fclk})
 rclk    clk_src clk     100
 
@@ -32,7 +33,7 @@ vexc    exc_src 0       pulse(0 {vexc} 5.05u 2n 2n {0.5/fclk + 1u - 50n - 2n} {1
 rexc    exc_src exc     100
 csens   exc     in      {csens}
 cpar    in      0       {cpar}
-xcsa    vdd 0 iref vcm in out clk rst_n phi_int eupslew_csa
+xcsa    vdd 0 iref vcm in out clk rst_n pd phi_int eupslew_csa
 .include amplifier_wires.sp
 cload   out     0       {cload}
 cadc    phi_int 0       100f

@@ -7,6 +7,7 @@
 .include ../cells/eupslew_csa.spice
 
 .include amplifier_fixture.sp
+vpd     pd_src  0       0
 
 * The excitation rises 50 ns after the clock falls and returns 1 us after
 * the clock rises, while the reset switch is closed.

@@ -2,7 +2,7 @@
 * eupslew_bias.spice  OTA bias generator with mirror replica
 * ==============================================================================
 
-.subckt eupslew_bias vdd vss iref vbn vcn vcp vrep
+.subckt eupslew_bias vdd vss iref vbn vcn vcp vrep sleep sleep_b
 
 * ------------------------------------------------------------------------------
 * Reference diode
@@ -28,5 +28,15 @@ xmn3  vcn  vcn  vss  vss sg13_lv_nmos w=0.3u l=5u  ng=1 ad=0.102p as=0.102p pd=1
 xmb4  vrep iref vss  vss sg13_lv_nmos w=1u   l=2u  ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ one unit finger, 0.5 uA
 xm11b n11  vrep vdd  vdd sg13_lv_pmos w=3u   l=8u  ng=1 ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ triode drop sets VSD of M3B at the edge of saturation
 xm11c vrep vrep n11  vdd sg13_lv_pmos w=0.5u l=2u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ one finger of M3C at its current density
+
+* ------------------------------------------------------------------------------
+* Power-down switches
+* ------------------------------------------------------------------------------
+* iref is pulled to vss, which turns off every NMOS of the generator and,
+* through the filter, the tail. A reference left on flows into vss.
+xmsr  iref sleep   vss vss sg13_lv_nmos w=1u   l=0.5u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ about 2 kOhm, so a 1 uA reference holds iref at 2 mV
+xmsp  vcp  sleep_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ only leakage to hold
+xmsn  vcn  sleep   vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ same size
+xmsv  vrep sleep_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ same size
 
 .ends eupslew_bias

@@ -7,11 +7,11 @@
 .include eupslew_fb.spice
 .include eupslew_clkgen.spice
 
-.subckt eupslew_csa vdd vss iref vcm in out clk rst_n phi_int
+.subckt eupslew_csa vdd vss iref vcm in out clk rst_n pd phi_int
 
-xclkgen vdd vss clk rst_n phi_rst phi_rst_b phi_int phi_int_b eupslew_clkgen
-xbias   vdd vss iref vbn vcn vcp vrep                          eupslew_bias
-xota    vdd vss vcm in out vbn vcn vcp vrep                    eupslew_ota
-xfb     vdd vss in out phi_rst phi_rst_b                       eupslew_fb
+xclkgen vdd vss clk rst_n pd phi_rst phi_rst_b phi_int phi_int_b sleep sleep_b eupslew_clkgen
+xbias   vdd vss iref vbn vcn vcp vrep sleep sleep_b                          eupslew_bias
+xota    vdd vss vcm in out vbn vcn vcp vrep sleep sleep_b                    eupslew_ota
+xfb     vdd vss in out phi_rst phi_rst_b                                     eupslew_fb
 
 .ends eupslew_csa

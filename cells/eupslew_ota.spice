@@ -2,7 +2,7 @@
 * eupslew_ota.spice  recycling folded-cascode OTA with nonlinear mirrors
 * ==============================================================================
 
-.subckt eupslew_ota vdd vss inp inn out vbn vcn vcp vrep
+.subckt eupslew_ota vdd vss inp inn out vbn vcn vcp vrep sleep sleep_b
 
 * ------------------------------------------------------------------------------
 * Tail and input pair
@@ -32,5 +32,15 @@ xm7   y1   vcn  z1   vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p  as=3.4p  pd=10.
 xm8   out  vcn  z2   vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ same as M7
 xm9   z1   y1   vss  vss sg13_lv_nmos w=10u l=1u   ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ mirror input, longer L for matching
 xm10  z2   y1   vss  vss sg13_lv_nmos w=10u l=1u   ng=2 ad=1.9p  as=3.4p  pd=10.8u ps=21.4u  $ same as M9
+
+* ------------------------------------------------------------------------------
+* Power-down switches
+* ------------------------------------------------------------------------------
+* The mirror gates and y1 park at their rails, and out is held at vss, because
+* the tail and the bias lines alone leave them floating between off devices.
+xms3  g3   sleep_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ only leakage to hold, and L keeps its own leakage off g3 small
+xms4  g4   sleep_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ same as MS3
+xmsy  y1   sleep   vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ same size
+xmso  out  sleep   vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties 10 pF in about 0.3 us
 
 .ends eupslew_ota

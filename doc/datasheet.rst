@@ -48,7 +48,8 @@ The top level ``eupslew_csa`` has the pins below.
      - 1.08 to 1.32 V
    * - iref
      - input
-     - 1 uA bias reference flowing into the pin, drawn from vdd
+     - 1 uA bias reference flowing into the pin, drawn from vdd, and pulled
+       to vss in power-down
    * - vcm
      - input
      - input and reset level, 0.75 V
@@ -64,6 +65,9 @@ The top level ``eupslew_csa`` has the pins below.
    * - rst_n
      - input
      - asynchronous reset, low holds the reset switch closed
+   * - pd
+     - input
+     - power-down, active high, taken at the rising edge of clk (section 8)
    * - phi_int
      - output
      - integrate phase, the ADC samples on its falling edge

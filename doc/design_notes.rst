@@ -439,3 +439,24 @@ solver a starting guess of 0.25 V for vbn (``.nodeset``), and the figure
 ``op_error_mv`` still checks the point it finds: 0.69 mV at ff_hot, with
 the noise at 160 uV (``signoff sim signoff/eupslew.toml noise`` at the five
 corners).
+
+28 Power-down switches in the bias generator and the OTA
+========================================================
+
+The bias generator's four switches sit at the right end of its two rows.
+The first drawing carried the vrep track on Metal1 across to the vrep
+pull-up and shorted vrep to vcn, whose diode rises on Metal1 through that
+track (LVS, "the ports vcn and vrep are shorted"). The pull-up now stands
+next to M11C in the PMOS row and joins its drain there. DRC then found the
+two PMOS switches more than 20 um from the only n-well tie (LU.a) and two
+gate contacts under the Metal1 minimum area (M1.d). A second tie above the
+switches and contact pads fixed both, for 328 um2 against 302 um2.
+
+In the OTA the g3 and g4 pull-ups sit in the well over the PMOS cascodes
+and reach the mirror gates on two Metal2 tracks and the gates' own Metal3
+risers, and the y1 and out pull-downs sit under the vss rail. The new
+risers first ended 0.04 um short of the old ones (M3.b). signoff's
+extraction of that drawing had not finished after 14 minutes and was
+stopped; the cause was not looked into. With the risers started on the
+gate buses it took a second, and the OTA passes DRC, LVS and its rows at
+1,104 um2 against 1,026 um2 (``signoff run signoff/eupslew_ota.toml``).

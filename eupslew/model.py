@@ -42,8 +42,8 @@ EXCITATION_HOLD    = 1e-6       # after the clock rises, inside the reset phase
 
 # The decks run on the extracted OTA and, for the check, on the fitted model,
 # which names its inner nets as the OTA's layout does.
-MODEL_CELL = """.subckt eupslew_ota_model vdd vss inp inn out vbn vcn vcp vrep
-nota vdd vss inp inn out vbn vcn vcp vrep g3 g4 n3 n4 x1 x2 y1 tail ota_fit
+MODEL_CELL = """.subckt eupslew_ota_model vdd vss inp inn out vbn vcn vcp vrep sleep sleep_b
+nota vdd vss inp inn out vbn vcn vcp vrep sleep sleep_b g3 g4 n3 n4 x1 x2 y1 tail ota_fit
 .ends eupslew_ota_model
 """
 
@@ -56,8 +56,8 @@ vsup_ota vdd_ota  0  {{vdd}}
 iiref    vdd      iref  1u
 vinp     inp      0  dc {{vcm}}
 vinn     inn      0  dc {{vcm}} ac 0 pwl({steps})
-xbias    vdd 0 iref vbn vcn vcp vrep eupslew_bias
-xota     vdd_ota 0 inp inn out vbn vcn vcp vrep {ota}
+xbias    vdd 0 iref vbn vcn vcp vrep 0 vdd eupslew_bias
+xota     vdd_ota 0 inp inn out vbn vcn vcp vrep 0 vdd_ota {ota}
 vout     out      0  dc {ac_level} ac 0
 {extra}
 .control
@@ -258,6 +258,7 @@ AMPLIFIER = """eupslew amplifier, {view}
 {top}
 .include {fixture}
 .include {wires}
+vpd     pd_src  0       0
 vexc    exc_src 0       pwl({excitation})
 
 * The charges differ tenfold, so the cycles are found on a marker of the

@@ -77,13 +77,14 @@ rbn   = devices["xrbn"]
 # NMOS row: mirror between end dummies, then the vcn diode
 # ------------------------------------------------------------------------------
 
-left_dummy, sink2, reference, sink4, right_dummy, diode3 = row(
-    [dummy, mos(mb2), mos(mb1), mos(mb4), dummy, mos(devices["xmn3"])], 0.0, 0.0)
+left_dummy, sink2, reference, sink4, right_dummy, diode3, switch_r, switch_n = row(
+    [dummy, mos(mb2), mos(mb1), mos(mb4), dummy, mos(devices["xmn3"]),
+     mos(devices["xmsr"]), mos(devices["xmsn"])], 0.0, 0.0)
 mirror = [sink2, reference, sink4]
 vss_y  = -1.0
 
 # Sources on the vss rail
-for device in mirror + [diode3]:
+for device in mirror + [diode3, switch_r, switch_n]:
     for strip in device.strips[::2]:
         extend(strip, vss_y)
 
@@ -122,9 +123,10 @@ vrep_y  = channel + 0.45
 vcn_y   = channel + 1.1
 pmos_y  = channel + 2.3
 
-mp2, mp3, m11b, m11c = row([mos(devices[name]) for name in ("xmp2", "xmp3", "xm11b", "xm11c")],
-                           1.0, pmos_y)
-pmos_row = [mp2, mp3, m11b, m11c]
+mp2, mp3, m11b, m11c, switch_v, switch_p = row(
+    [mos(devices[name]) for name in ("xmp2", "xmp3", "xm11b", "xm11c", "xmsv", "xmsp")],
+    1.0, pmos_y)
+pmos_row = [mp2, mp3, m11b, m11c, switch_v, switch_p]
 vdd_y    = max(device.active.top for device in pmos_row) + 0.6 + RAIL / 2
 
 # Gate bars, each contacted under the diode drain that sets it
@@ -135,8 +137,9 @@ for first, last, drain in ((mp2, mp3, mp2.strips[1]), (m11b, m11c, m11c.strips[1
     via("GatPoly", "Metal1", drain.center().x, gate_bar_y + BAR / 2)
 
 # Sources on the vdd rail, M11B drain into M11C source
-for device in (mp2, mp3, m11b):
-    extend(device.strips[0], vdd_y)
+for strip in (mp2.strips[0], mp3.strips[0], m11b.strips[0], switch_v.strips[1],
+              switch_p.strips[0]):
+    extend(strip, vdd_y)
 n11_strip = m11b.strips[1]
 drawing.box("Metal1", n11_strip.left, m11c.active.bottom, m11c.strips[0].right,
             m11c.active.top)
@@ -157,18 +160,71 @@ extend(mp3.strips[1], vcn_y)
 extend(drain3, vcn_y)
 via("Metal1", "Metal2", mp3.strip_x(1), vcn_y)
 via("Metal1", "Metal2", drain3.center().x, vcn_y)
-track("Metal2", vcn_y, mp3.strip_x(1), drain3.center().x)
+track("Metal2", vcn_y, mp3.strip_x(1), switch_n.strip_x(1))
+
+# ------------------------------------------------------------------------------
+# Power-down switches at the right end of both rows
+# ------------------------------------------------------------------------------
+
+# sleep on a poly bar over the NMOS pair, sleep_b on one under the PMOS pair,
+# each contacted between its two devices
+sleep_x = (switch_r.active.right + switch_n.active.left) / 2
+for switch in (switch_r, switch_n):
+    gate = switch.gates[0]
+    drawing.box("GatPoly", gate.left, gate.top - 0.05, gate.right, bar_y)
+drawing.box("GatPoly", switch_r.gates[0].left, bar_y - 0.1, switch_n.gates[0].right, bar_y + BAR)
+via("GatPoly", "Metal1", sleep_x, bar_y + BAR / 2)
+sleep_y = bar_y + BAR / 2
+drawing.box("Metal1", sleep_x - 0.25, sleep_y - 0.15, sleep_x + 0.25, sleep_y + 0.15)
+
+sleep_b_x = (switch_v.active.right + switch_p.active.left) / 2
+drawing.box("GatPoly", switch_v.gates[0].left, gate_bar_y, switch_p.gates[0].right,
+            gate_bar_y + BAR + 0.05)
+via("GatPoly", "Metal1", sleep_b_x, gate_bar_y + BAR / 2)
+contact_y = gate_bar_y + BAR / 2
+drawing.box("Metal1", sleep_b_x - 0.25, contact_y - 0.15, sleep_b_x + 0.25, contact_y + 0.15)
+
+# The pin drops to the channel, clear of the vcp track that passes under the contact
+sleep_b_y = vrep_y
+vertical("Metal1", sleep_b_x, sleep_b_y - 0.15, contact_y)
+drawing.box("Metal1", sleep_b_x - 0.25, sleep_b_y - 0.15, sleep_b_x + 0.25, sleep_b_y + 0.15)
+
+# iref: along the row on Metal2 to the reference's drain
+iref_drain = switch_r.strip_x(1)
+drain_y = switch_r.active.center().y
+via("Metal1", "Metal2", iref_drain, drain_y)
+
+# vcn: up to its Metal2 track
+vcn_drain = switch_n.strip_x(1)
+via("Metal1", "Metal2", vcn_drain, drain_y)
+vertical("Metal2", vcn_drain, drain_y - WIRE / 2, vcn_y + WIRE / 2)
+
+# vcp: on a Metal2 track above the channel back to its Metal1 track
+vcp_high_y = pmos_y - 0.6
+vcp_drop_x = (sink2.strip_x(1) + mp2.strip_x(1)) / 2
+extend(switch_p.strips[1], vcp_high_y)
+via("Metal1", "Metal2", switch_p.strip_x(1), vcp_high_y)
+track("Metal2", vcp_high_y, vcp_drop_x, switch_p.strip_x(1))
+vertical("Metal2", vcp_drop_x, vcp_y - WIRE / 2, vcp_high_y)
+via("Metal1", "Metal2", vcp_drop_x, vcp_y)
+
+# vrep: joined to the M11C drain inside the row
+drawing.box("Metal1", m11c.strips[1].left, switch_v.active.bottom, switch_v.strips[0].right,
+            switch_v.active.top)
 
 # ------------------------------------------------------------------------------
 # Well, implant and ties
 # ------------------------------------------------------------------------------
 
-# One ntap above the pair keeps every PMOS within the 20 um of LU.a. The deck
-# grows nBuLay 1 um inside a wide well and joins the ntap's own to it, so the
-# ntap touches the well's top edge to keep that joined part 1 um wide (NBL.a).
+# One ntap above the pair and one above the switches keep every PMOS within
+# the 20 um of LU.a. The deck grows nBuLay 1 um inside a wide well and joins
+# the ntap's own to it, so each ntap touches the well's top edge to keep that
+# joined part 1 um wide (NBL.a).
 ntap = kit.Placed(drawing, drawing.pcell("ntap1", w="1u", l="1u"),
                   (mp2.active.right + mp3.active.left) / 2 - 0.5, vdd_y - 0.5)
-well = ntap.extent
+switch_ntap = kit.Placed(drawing, drawing.pcell("ntap1", w="1u", l="1u"),
+                         sleep_b_x - 0.5, vdd_y - 0.5)
+well = ntap.extent + switch_ntap.extent
 for device in pmos_row:
     well += device.extent
 drawing.box("NWell", well.left, well.bottom, well.right, well.top)
@@ -182,7 +238,7 @@ for left, right in zip(pmos_row, pmos_row[1:]):
 
 ptap = drawing.pcell("ptap1")
 ties = [kit.Placed(drawing, ptap, left_dummy.extent.left - 1.2, vss_y - 0.39),
-        kit.Placed(drawing, ptap, diode3.extent.right + 0.42, vss_y - 0.39)]
+        kit.Placed(drawing, ptap, switch_n.extent.right + 0.42, vss_y - 0.39)]
 horizontal("Metal1", vss_y, ties[0].active.left, ties[1].active.right, RAIL)
 
 # ------------------------------------------------------------------------------
@@ -200,6 +256,7 @@ iref_pad, vbn_pad = sorted((turn * box for box in kit.boxes(drawing, resistor, "
 via("Metal1", "Metal2", iref_pad.center().x, iref_pad.center().y)
 vertical("Metal2", iref_x, iref_pad.center().y - WIRE / 2, iref_y)
 track("Metal2", iref_pad.center().y, iref_pad.center().x, iref_x)
+track("Metal2", drain_y, iref_x, iref_drain)
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -212,6 +269,8 @@ drawing.label("Metal1", vbn_pad.center().x, vbn_pad.center().y, "vbn")
 drawing.label("Metal2", (mp3.strip_x(1) + drain3.center().x) / 2, vcn_y, "vcn")
 drawing.label("Metal1", (sink2.strip_x(1) + mp2.strip_x(1)) / 2, vcp_y, "vcp")
 drawing.label("Metal1", (sink4.strip_x(1) + m11c.strip_x(1)) / 2, vrep_y, "vrep")
+drawing.label("Metal1", sleep_x, sleep_y, "sleep")
+drawing.label("Metal1", sleep_b_x, sleep_b_y, "sleep_b")
 drawing.label("Metal1", (n11_strip.right + m11c.strips[0].left) / 2,
               m11c.active.center().y, "n11", port=False)
 

@@ -25,7 +25,7 @@ STRAP    = 2.00    # vdd and vss straps on Metal5
 PAD      = 0.50    # via landing pads, over the kit's minimum metal area
 EDGE_PIN = 0.20    # the clock generator's pins, as the flow draws them
 GAP      = 3.20    # between the feedback block and the OTA, for in and the bias lines
-CHANNEL  = 5.60    # above the OTA, for the bias lines and out
+CHANNEL  = 7.20    # above the OTA, for out, the bias lines and sleep, sleep_b
 SPARE    = 2       # pitches between out and its neighbours
 MARGIN   = 1.00    # outline beyond the outermost shape
 
@@ -104,7 +104,8 @@ clkgen.place(fb.box.left, channel + CHANNEL)
 
 # Verticals beside the OTA, from its edge outwards
 gap_x   = [ota.box.left - 0.7 - PITCH * step for step in range(4)]
-right_x = [ota.box.right + 1.0 + PITCH * step for step in (0, SPARE, SPARE + 1)]
+right_x = [ota.box.right + 1.0 + PITCH * step
+           for step in (0, SPARE, SPARE + 1, SPARE + 2, SPARE + 3)]
 
 VDD_X = right_x[-1] + 1.2 + STRAP / 2
 VSS_X = VDD_X + STRAP + 1.0
@@ -203,8 +204,8 @@ pin("Metal2", gap_x[2], 0, "vcm", "bottom")
 
 # out keeps two pitches from the bias lines, whose level its swing would
 # otherwise kick through the coupling of a neighbouring track.
-tracks = [channel + 0.8 + PITCH * step for step in (0, SPARE, SPARE + 1, SPARE + 2, SPARE + 3)]
-out_track, vrep_track, vbn_track, vcn_track, vcp_track = tracks
+tracks = [channel + 0.8 + PITCH * step for step in [0] + list(range(SPARE, SPARE + 6))]
+out_track, vrep_track, vbn_track, vcn_track, vcp_track, sleep_track, sleep_b_track = tracks
 
 route(ota.pin("vbn"), gap_x[0], vbn_track, bias.pin("vbn"))
 route(ota.pin("vrep"), gap_x[1], vrep_track, bias.pin("vrep"))
@@ -230,10 +231,24 @@ for net, track in zip(("phi_rst", "phi_rst_b"), phase_tracks):
     route((metal, x, clkgen.box.bottom), x, track, fb.pin(net), up="Metal2", across="Metal3",
           down="Metal3", width=EDGE_PIN)
 
-for net in ("clk", "rst_n", "phi_int"):
+for net in ("clk", "rst_n", "pd", "phi_int"):
     metal, x, y = clkgen.pin(net)
     vertical(metal, x, clkgen.box.top, top_edge, EDGE_PIN)
     pin(metal, x, 0, net, "top", EDGE_PIN)
+
+# sleep and sleep_b drop from the clock generator onto their tracks over the
+# OTA, which rise to the bias generator and reach the OTA round its right edge.
+# Under the clock generator they run on Metal3, clear of its vdd strap, which
+# drops on Metal4 to the feedback block.
+for net, track, corner in (("sleep", sleep_track, right_x[3]),
+                           ("sleep_b", sleep_b_track, right_x[4])):
+    route(ota.pin(net), corner, track, bias.pin(net))
+    metal, x, y = clkgen.pin(net)
+    vertical(metal, x, track, clkgen.box.bottom, EDGE_PIN)
+    via(x, track, metal, "Metal3")
+    horizontal("Metal3", track, x, clkgen.box.right)
+    via(clkgen.box.right, track, "Metal3", "Metal4")
+    horizontal("Metal4", track, clkgen.box.right, bias.pin(net)[1])
 
 # iref leaves the bias generator on Metal3, which no block uses there.
 metal, x, y = bias.pin("iref")
@@ -283,7 +298,7 @@ via(x, fb_vdd_y, metal, "Metal1")
 # ------------------------------------------------------------------------------
 
 for net, track in (("vbn", vbn_track), ("vrep", vrep_track), ("vcn", vcn_track),
-                   ("vcp", vcp_track)):
+                   ("vcp", vcp_track), ("sleep", sleep_track), ("sleep_b", sleep_b_track)):
     drawing.label("Metal4", ota.box.center().x, track, net, port=False)
 for net, track in zip(("phi_rst", "phi_rst_b"), phase_tracks):
     drawing.label("Metal3", fb.box.center().x, track, net, port=False)

@@ -380,6 +380,46 @@ wire("Metal3", out_high, out_y, out_high, PMOS_CASCODE_Y + 0.4)
 wire("Metal3", out_high, out_y, WIDTH - 0.15, out_y)
 
 # ------------------------------------------------------------------------------
+# Power-down switches
+# ------------------------------------------------------------------------------
+
+# The y1 and out pull-downs sit under the vss rail, with out's drain right
+# under the M8 drain so that one Metal3 riser joins them.
+SWITCH_Y = -1.3
+switch_pitch = length("xmsy") + CONTACT
+x = out_low - STRIP / 2 - 2 * switch_pitch
+pull_down = Island("nmos", x, SWITCH_Y, "xmsy", ["y1", "vss", "out"], ["sleep", "sleep"])
+extend_strips([pull_down], "vss", VSS_TOP / 2)
+sleep_bus = gate_bus([pull_down], "sleep", -1, reach=[WIDTH - 0.15])
+
+y1_riser = pull_down.strips_on("y1")[0]
+via(y1_riser, pull_down.bottom + pull_down.finger / 2, "Metal1", "Metal3")
+wire("Metal3", y1_riser, pull_down.bottom + pull_down.finger / 2, y1_riser, Y1_LOW_Y)
+via(y1_riser, Y1_LOW_Y, "Metal2", "Metal3")
+
+via(out_low, pull_down.bottom + pull_down.finger / 2, "Metal1", "Metal3")
+wire("Metal3", out_low, pull_down.bottom + pull_down.finger / 2, out_low, TAIL_Y)
+
+# The g3 and g4 pull-ups sit in the well over the PMOS cascodes, and reach
+# the mirror gates on Metal2 tracks over the mirrors and the gates' own risers.
+PULL_UP_Y = PMOS_CASCODE_Y + unit("xm5") + 1.4
+pull_up = Island("pmos", cascode_p[0].x, PULL_UP_Y, "xms3", ["g3", "vdd", "g4"],
+                 ["sleep_b", "sleep_b"])
+assert pull_up.top + 0.3 < MIRROR_TOP
+extend_strips([pull_up], "vdd", VDD_Y)
+sleep_b_bus = gate_bus([pull_up], "sleep_b", -1, reach=[WIDTH - 0.15])
+
+G3_HIGH_Y = MIRROR_TOP - 1.4
+G4_HIGH_Y = MIRROR_TOP - 0.6
+for net, riser, bus, high in (("g3", g3_x, g3_bus, G3_HIGH_Y), ("g4", g4_x, g4_bus, G4_HIGH_Y)):
+    strip = pull_up.strips_on(net)[0]
+    drawing.box("Metal1", strip - 0.08, pull_up.top, strip + 0.08, high)
+    via(strip, high)
+    wire("Metal2", riser, high, strip, high)
+    wire("Metal3", riser, high, riser, bus)
+    via(riser, high, "Metal2", "Metal3")
+
+# ------------------------------------------------------------------------------
 # N-well, well ties and vdd rail
 # ------------------------------------------------------------------------------
 
@@ -405,6 +445,8 @@ ports = [
     ("Metal1", WIDTH - 0.2,   vcn_bus,              "vcn"),
     ("Metal1", WIDTH - 0.2,   vcp_bus,              "vcp"),
     ("Metal1", 0.2,           vrep_bus,             "vrep"),
+    ("Metal1", WIDTH - 0.2,   sleep_bus,            "sleep"),
+    ("Metal1", WIDTH - 0.2,   sleep_b_bus,          "sleep_b"),
 ]
 inner = [
     ("Metal2", first_row.strips_on("tail")[0], TAIL_Y,    "tail"),

@@ -27,6 +27,7 @@ PINS = {
     "out":     ("OUTPUT", "ANALOG"),
     "clk":     ("INPUT",  "SIGNAL"),
     "rst_n":   ("INPUT",  "SIGNAL"),
+    "pd":      ("INPUT",  "SIGNAL"),
     "phi_int": ("OUTPUT", "SIGNAL"),
 }
 

@@ -7,10 +7,12 @@
 
 // The inner nets are terminals, so that a wrapper subcircuit can name them as
 // the transistor cell does and a bench can probe or force them in either view.
-module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep,
+module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, sleep, sleep_b,
                       g3, g4, n3, n4, x1, x2, y1, tail);
-  inout vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, g3, g4, n3, n4, x1, x2, y1, tail;
-  electrical vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, g3, g4, n3, n4, x1, x2, y1, tail;
+  inout vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, sleep, sleep_b;
+  inout g3, g4, n3, n4, x1, x2, y1, tail;
+  electrical vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, sleep, sleep_b;
+  electrical g3, g4, n3, n4, x1, x2, y1, tail;
 
   // ----------------------------------------------------------------------------
   // Input pair M1A M1B M2A M2B and tail MT
@@ -92,9 +94,15 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep,
   parameter real cout         = 100e-15 from [0:inf);  // out to vss (F)
   parameter real iother       = 0;                     // supply current outside the branches (A)
 
+  // ----------------------------------------------------------------------------
+  // Power-down switches MS3 MS4 MSY MSO
+  // ----------------------------------------------------------------------------
+  parameter real gswitch      = 20e-6  from (0:inf);   // conductance of a closed switch (S)
+  parameter real sswitch      = 0.02   from (0:inf);   // gate voltage scale of a switch (V)
+
   real ut, vp, i_m1a, i_m1b, i_m2a, i_m2b, i_mt;
   real i_m3b, i_m4b, i_m3c, i_m4c, i_m3a, i_m4a, i_m5, i_m6, i_m9, i_m10;
-  real iload, vlevel, drive, surplus;
+  real iload, vlevel, drive, surplus, asleep, awake, pull_up;
 
   // ln(1 + e^x)^2, the EKV interpolation from weak to strong inversion
   analog function real ekv;
@@ -138,12 +146,17 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep,
   analog begin
     ut = $vt;
 
+    // power-down: the NMOS switches follow sleep, the PMOS ones sleep_b
+    asleep  = 0.5 * (1 + tanh((V(sleep, vss) - 0.5 * V(vdd, vss)) / sswitch));
+    pull_up = 0.5 * (1 + tanh((0.5 * V(vdd, vss) - V(sleep_b, vss)) / sswitch));
+    awake   = 1 - asleep;
+
     // input pair, one line a half, sources on the tail
     i_m1a = half(V(inp, vss) + voffset, V(tail, vss), V(g3, vss), ut);
     i_m1b = half(V(inp, vss) + voffset, V(tail, vss), V(x1, vss), ut);
     i_m2a = half(V(inn, vss), V(tail, vss), V(g4, vss), ut);
     i_m2b = half(V(inn, vss), V(tail, vss), V(x2, vss), ut);
-    i_mt  = itail + gtail * (V(tail, vss) - vtail_rest);
+    i_mt  = awake * (itail + gtail * (V(tail, vss) - vtail_rest));
 
     // mirror input stacks
     vp    = (V(vdd, g3) - vt_input) / n_input;
@@ -196,8 +209,14 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep,
     iload   = iload - (gdrive_source * 0.5 * (surplus + drive)
                        + gdrive_sink * 0.5 * (surplus - drive)) * (vlevel - vmid);
     I(x2, out)  <+ i_m6;
-    I(out, vss) <+ i_m10 - iload;
-    I(vdd, vss) <+ iother;
+    I(out, vss) <+ i_m10 - awake * iload;
+    I(vdd, vss) <+ awake * iother;
+
+    // power-down switches
+    I(vdd, g3)  <+ gswitch * pull_up * V(vdd, g3);
+    I(vdd, g4)  <+ gswitch * pull_up * V(vdd, g4);
+    I(y1, vss)  <+ gswitch * asleep * V(y1, vss);
+    I(out, vss) <+ gswitch * asleep * V(out, vss);
 
     // charges
     I(vdd, g3)  <+ ddt(qstep(V(vdd, g3), cgate, cgate_on, vgate_on, sgate_on));

@@ -261,7 +261,7 @@ FORCED_DECK = """compiled OTA model with every net forced
 .include {header}
 {card}
 {cell}
-xota  vdd 0 inp inn out vbn vcn vcp vrep eupslew_ota_model
+xota  vdd 0 inp inn out vbn vcn vcp vrep {sleep} eupslew_ota_model
 rbn   vbn 0 1meg
 rcn   vcn 0 1meg
 {sources}
@@ -276,7 +276,7 @@ def forced_net(net):
     return net if net in ("vdd", "inp", "inn", "out", "vcp", "vrep") else f"xota.{net}"
 
 
-def forced_deck():
+def forced_deck(sleep="0 vdd"):
     sources = "\n".join(f"vforce_{net} {forced_net(net)} 0 dc {LEVEL_SETS[0][net]}"
                         for net in FORCED_NETS)
     currents = " ".join(f"i(vforce_{net})" for net in FORCED_NETS)
@@ -285,7 +285,7 @@ def forced_deck():
         runs += [f"alter vforce_{net} dc={levels[net]}" for net in FORCED_NETS]
         runs += ["op", f"write levels_{index}.raw {currents}"]
     return FORCED_DECK.format(header=HEADER, card=KNOWN.card(), cell=MODEL_CELL,
-                              sources=sources, runs="\n".join(runs))
+                              sources=sources, runs="\n".join(runs), sleep=sleep)
 
 
 def node_currents(p, v):
@@ -347,6 +347,39 @@ def test_compiled_model_follows_the_equations(tmp_path):
     for index, levels in enumerate(LEVEL_SETS):
         plot = read_raw(tmp_path / f"levels_{index}.raw", "op")
         expected = node_currents(KNOWN, levels)
+        largest = max(abs(float(current)) for current in expected.values())
+        for net in FORCED_NETS:
+            simulated = float(plot.vector(f"vforce_{net}#branch")[0])
+            assert abs(simulated - expected[net]) < 1e-3 * largest, (index, net)
+
+
+# The module's defaults for a closed power-down switch
+GSWITCH = 20e-6
+
+# Terms that power-down turns off with the tail
+AWAKE_ONLY = dict(itail=0.0, gtail=0.0, iother=0.0, imid=0.0, gout=0.0, gout_slope=0.0,
+                  gfloor=0.0, gceiling=0.0, gdrive_source=0.0, gdrive_sink=0.0)
+
+
+def test_compiled_model_powers_down(tmp_path):
+    assert OSDI.is_file(), f"{OSDI} is missing: run make model"
+    (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    (tmp_path / "forced.sp").write_text(forced_deck(sleep="vdd 0"))
+    run = subprocess.run(["ngspice", "-b", "forced.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    # The tail and the output terms are off, and the switches pull g3 and g4 up
+    # and y1 and out down.
+    asleep = replace(KNOWN, **AWAKE_ONLY)
+    for index, levels in enumerate(LEVEL_SETS):
+        plot = read_raw(tmp_path / f"levels_{index}.raw", "op")
+        expected = node_currents(asleep, levels)
+        for net in ("g3", "g4"):
+            expected[net] += GSWITCH * (levels["vdd"] - levels[net])
+            expected["vdd"] -= GSWITCH * (levels["vdd"] - levels[net])
+        for net in ("y1", "out"):
+            expected[net] -= GSWITCH * levels[net]
         largest = max(abs(float(current)) for current in expected.values())
         for net in FORCED_NETS:
             simulated = float(plot.vector(f"vforce_{net}#branch")[0])

@@ -25,6 +25,7 @@ L 4 100 -40 120 -40 {}
 L 4 -120 40 -100 40 {}
 L 4 -120 80 -100 80 {}
 L 4 100 40 120 40 {}
+L 4 -120 100 -100 100 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=iref dir=in}
@@ -33,6 +34,7 @@ B 5 -122.5 -82.5 -117.5 -77.5 {name=in dir=inout}
 B 5 117.5 -42.5 122.5 -37.5 {name=out dir=out}
 B 5 -122.5 37.5 -117.5 42.5 {name=clk dir=in}
 B 5 -122.5 77.5 -117.5 82.5 {name=rst_n dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=pd dir=in}
 B 5 117.5 37.5 122.5 42.5 {name=phi_int dir=out}
 T {vdd} 0 -115 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 100 0 0 0.2 0.2 {hcenter=true}
@@ -42,6 +44,7 @@ T {in} -95 -87 0 0 0.2 0.2 {}
 T {out} 95 -47 0 1 0.2 0.2 {}
 T {clk} -95 33 0 0 0.2 0.2 {}
 T {rst_n} -95 73 0 0 0.2 0.2 {}
+T {pd} -95 93 0 0 0.2 0.2 {}
 T {phi_int} 95 33 0 1 0.2 0.2 {}
 T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
 T {@name} 105 -145 0 0 0.2 0.2 {}

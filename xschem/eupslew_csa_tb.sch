@@ -27,6 +27,7 @@ N 840 -340 880 -340 {lab=vcm}
 N 840 -300 880 -300 {lab=iref}
 N 840 -260 880 -260 {lab=clk}
 N 840 -220 880 -220 {lab=rst_n}
+N 840 -200 880 -200 {lab=pd}
 N 1000 -480 1000 -440 {lab=vdd}
 N 1000 -160 1000 -140 {lab=GND}
 N 1120 -340 1240 -340 {lab=out}
@@ -40,6 +41,7 @@ C {vsource.sym} 360 -160 0 0 {name=vclk value="pulse(1.2 0 1u 2n 2n 1.998u 4u)" 
 C {res.sym} 360 -260 0 0 {name=rclk value=100 m=1}
 C {vsource.sym} 480 -160 0 0 {name=vrstn value=1.2 savecurrent=false}
 C {res.sym} 480 -260 0 0 {name=rrstn value=1k m=1}
+C {vsource.sym} 720 -160 0 0 {name=vpd value=0 savecurrent=false}
 C {vsource.sym} 600 -160 0 0 {name=vexc value="pulse(0 0.2 1.05u 2n 2n 2.948u 4u)" savecurrent=false}
 C {res.sym} 600 -260 0 0 {name=rexc value=100 m=1}
 C {capa.sym} 600 -350 0 0 {name=csens value=2p m=1}
@@ -52,6 +54,7 @@ C {gnd.sym} 360 -130 0 0 {name=l3 lab=GND}
 C {gnd.sym} 480 -130 0 0 {name=l4 lab=GND}
 C {gnd.sym} 600 -130 0 0 {name=l5 lab=GND}
 C {gnd.sym} 720 -320 0 0 {name=l6 lab=GND}
+C {gnd.sym} 720 -130 0 0 {name=l10 lab=GND}
 C {gnd.sym} 1000 -140 0 0 {name=l7 lab=GND}
 C {gnd.sym} 1240 -280 0 0 {name=l8 lab=GND}
 C {gnd.sym} 1320 -200 0 0 {name=l9 lab=GND}
@@ -72,6 +75,8 @@ C {lab_pin.sym} 1000 -480 0 0 {name=p14 lab=vdd}
 C {lab_pin.sym} 1240 -340 0 1 {name=p15 lab=out}
 C {lab_pin.sym} 1320 -260 0 1 {name=p16 lab=phi_int}
 C {lab_pin.sym} 600 -290 0 1 {name=p17 lab=exc}
+C {lab_pin.sym} 720 -190 0 1 {name=p18 lab=pd}
+C {lab_pin.sym} 840 -200 0 0 {name=p19 lab=pd}
 C {code_shown.sym} 0 -760 0 0 {name=MODELS only_toplevel=true
 format="tcleval( @value )"
 value="

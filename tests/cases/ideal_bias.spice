@@ -4,7 +4,7 @@
 
 * The held deck forces the bias nets as well, so each source drives its net
 * through a resistor to avoid a loop of voltage sources.
-.subckt eupslew_bias vdd vss iref vbn vcn vcp vrep
+.subckt eupslew_bias vdd vss iref vbn vcn vcp vrep sleep sleep_b
 riref  iref  vss   100k
 vbn    bn    vss   dc 0.2865
 vcn    cn    vss   dc 0.4441

@@ -24,12 +24,13 @@ The top level `eupslew_csa` has the pins below.
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | 1 uA bias reference flowing into the pin, drawn from vdd |
+| iref | input | 1 uA bias reference flowing into the pin, drawn from vdd; pulled to vss in power-down |
 | vcm | input | input and reset level, 0.75 V |
 | in | inout | sensor node (inverting input and feedback capacitor) |
 | out | output | amplifier output to the ADC sampling capacitor |
 | clk | input | 250 kHz clock, high for the reset phase |
 | rst_n | input | asynchronous reset, low holds the reset switch closed |
+| pd | input | power-down, active high, taken at the rising edge of clk |
 | phi_int | output | integrate phase; the ADC samples on its falling edge |
 
 ## Operation
