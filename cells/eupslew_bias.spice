@@ -20,13 +20,13 @@ xmp2  vcp  vcp  vdd  vdd sg13_lv_pmos w=0.5u l=4u  ng=1 ad=0.17p  as=0.17p  pd=1
 * NMOS cascode bias
 * ------------------------------------------------------------------------------
 xmp3  vcn  vcp  vdd  vdd sg13_lv_pmos w=0.5u l=4u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ copy of MP2, 0.5 uA
-xmn3  vcn  vcn  vss  vss sg13_lv_nmos w=0.3u l=5u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ leaves M10 0.13 to 0.18 V of VDS, which puts the output floor under 0.3 V at ff_hot
+xmn3  vcn  vcn  vss  vss sg13_lv_nmos w=0.3u l=4.7u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ leaves M10 0.12 to 0.18 V of VDS, which puts the output floor under 0.3 V at ff_hot
 
 * ------------------------------------------------------------------------------
 * Mirror replica
 * ------------------------------------------------------------------------------
 xmb4  vrep iref vss  vss sg13_lv_nmos w=1u   l=2u  ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ one unit finger, 0.5 uA
-xm11b n11  vrep vdd  vdd sg13_lv_pmos w=3u   l=8u  ng=1 ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ triode drop sets VSD of M3B at the edge of saturation
+xm11b n11  vrep vdd  vdd sg13_lv_pmos w=3u   l=7.5u ng=1 ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ triode drop sets VSD of M3B at the edge of saturation
 xm11c vrep vrep n11  vdd sg13_lv_pmos w=0.5u l=2u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ one finger of M3C at its current density
 
 .ends eupslew_bias
