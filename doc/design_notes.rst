@@ -61,10 +61,11 @@ instead failed three of the five corners. All of these options are in the
 With M3B at W/L = 4 um / 1 um the sunk current at 94 mV of input stayed at
 15 to 20 uA at ss_cold and ss_hot, against 30 uA needed. The mirror gate of
 M3A cannot fall below the tail node, so its largest VSG is fixed by the
-headroom, and a narrow M3A carries little current at that VSG. M3B is now
-20 um / 1 um (M3A 60 um / 1 um), which gives 41 uA at ss_hot, and the replica
-triode device M11B was widened to 3 um / 8 um to bring the rest point back to
-the edge of triode.
+headroom, and a narrow M3A carries little current at that VSG. M3B was
+made 20 um / 1 um (M3A 60 um / 1 um), which gives 41 uA at ss_hot, and the
+replica triode device M11B was widened to 3 um / 8 um to bring the rest point
+back to the edge of triode. Section 28 later shortened the mirrors to 0.7 um
+and M11B to 7.5 um.
 
 6 Mirror input kept out of strong inversion
 ===========================================
@@ -192,8 +193,9 @@ source z2 sat 0.20 V above ground where M10 needs about 0.12 V. DC sweeps of
 the output range fixture with MN3 at 3, 4, 5, 6 and 8 um length gave ff_hot
 floors of 0.324, 0.289, 0.294, 0.310 and 0.345 V. The shorter diodes lowered
 vcn so far at ff_cold that M10 left saturation there (floor 0.347 V at
-3 um). MN3 is now 5 um long, which lowers the floor by 10 to 17 mV at every
-corner with the least output conductance unchanged. The crossing then keeps
+3 um). MN3 was made 5 um long, which lowers the floor by 10 to 17 mV at every
+corner with the least output conductance unchanged. Section 28 later
+shortened it to 4.7 um. The crossing then keeps
 11.6 mV of margin. The row ``output_floor`` on the range bench holds the
 floor below 0.30 V at every locked corner, since no locked corner combines
 fast hot transistors with the small MIM.
@@ -439,3 +441,161 @@ solver a starting guess of 0.25 V for vbn (``.nodeset``), and the figure
 ``op_error_mv`` still checks the point it finds: 0.69 mV at ff_hot, with
 the noise at 160 uV (``signoff sim signoff/eupslew.toml noise`` at the five
 corners).
+
+28 Peak slope of 4 V/us at every corner
+=======================================
+
+The stretch rows ask for 4 V/us in both directions. The sizes on 2223576
+gave 3.47 V/us on the integrate step at ss_hot and 3.65 V/us on the reset
+recovery at tt (``signoff sim signoff/eupslew.toml step`` at the five
+corners). Probes of the inner nets in plain ngspice decks outside
+the configured benches showed two limits. In the recovery at tt, x2 rose to
+1.177 V while M6 carried the boosted current at 0.61 V of VSG, which left
+M3A 23 mV of VSD, so g3 fell on to 0.41 V with little more current. The
+mirror gate, about 1 pF with M3A and M3B at 1 um, slewed at about 6 mV/ns on
+the pair's 7 uA, so the current built over 80 ns. In the integrate step at
+ss_hot, x1 rose to 1.014 V at 1.08 V and g4 fell to 75 mV above the tail,
+so M4A ran out of VSD and VSG at once.
+
+The decks placed the schematic OTA and bias generator with the wiring
+capacitors of their extractions among the other blocks' extractions and the
+macro's wire loads, and matched the extracted slopes within 1.2%. Their
+settling and undershoot differed by up to 47 ns and 3.6 mV. Wider PMOS
+cascodes alone (M5 and M6 at 16 um) reached 4.07 V/us on the integrate step
+at ss_hot, but the late release of section 21 grew with the boost, to 26 mV
+of undershoot at ss_cold and 92 mV of overshoot at tt. Mirrors at 0.5 um
+alone removed the undershoot at every corner and gave 4.10 V/us on the
+integrate step at ss_hot, but only 3.84 V/us on the recovery. Their boost
+let go 58 mV from the settled level, so the settling at tt grew from 253 ns
+to 471 ns in these decks. Mirrors at 0.7 um with 14 um cascodes balanced the
+two.
+
+Two attempts were run on the extracted layout, each with ``make gds`` and
+``signoff sim signoff/eupslew.toml step --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`` on 2026-12-25. The figures below are
+at tt, ss_cold, ss_hot, ff_cold and ff_hot in that order.
+
+1. M3A, M3B, M4A and M4B at 0.7 um instead of 1 um with their widths kept,
+   and M5 and M6 at 14 um instead of 10 um (uncommitted sizes on 2223576).
+   The integrate step reached 4.85, 4.69, 4.40, 5.09 and 4.63 V/us and the
+   recovery 4.81, 5.09, 4.54, 4.90 and 5.01 V/us. Settling took 392, 342,
+   563, 226 and 405 ns, the undershoot stayed under 0.04 mV and the power at
+   tt was 41.35 uW. The range bench then put the output floor at ff_hot at
+   0.296 V against 0.294 V. The wider cascodes lower x1 and x2 at rest, so
+   M3A and M4A carry about 0.3 uA more, and the NMOS side's conductance
+   near the floor rises with that current while the PMOS side's falls. The
+   step at ff_hot also fell by 0.02 mV. Not kept.
+2. As 1, with MN3 at 4.7 um instead of 5 um and M11B at 7.5 um instead of
+   8 um (commit d3bded8). The shorter MN3 lowers vcn by 5 to 8 mV, which
+   brings the floor back to 0.294 V. The shorter M11B moves the rest point
+   of M3B 3 mV closer to triode (74.5 mV of VSD at tt), which raises the
+   mirror's gain at rest, so the settling at ss_hot comes back under its
+   figure on 2223576. The integrate step reached 4.82, 4.62, 4.40, 5.04 and
+   4.67 V/us and the recovery 4.81, 5.09, 4.53, 4.91 and 5.01 V/us. Settling
+   took 342, 220, 529, 175 and 373 ns, the undershoot was at most 2.35 mV
+   (ff_cold) and the power at tt 41.70 uW. Kept.
+
+The benches that these sizes can move were run at the five corners for the
+sizes of attempt 2 and for those on 2223576 (``signoff sim
+signoff/eupslew.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``,
+quiescent with ``--samples 20``, on 2026-12-25). The worst figure of each
+row is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Sizes on 2223576
+     - Sizes of attempt 2
+   * - power (tt)
+     - at most 50 uW
+     - 40.61 uW
+     - 41.70 uW
+   * - slope_fall
+     - at least 2 V/us (stretch 4)
+     - 3.47 V/us, ss_hot
+     - 4.40 V/us, ss_hot
+   * - slope_rise
+     - at least 2 V/us (stretch 4)
+     - 3.65 V/us, tt
+     - 4.53 V/us, ss_hot
+   * - settle
+     - at most 1500 ns
+     - 553 ns, ss_hot
+     - 529 ns, ss_hot
+   * - reset_settle
+     - at most 1 mV
+     - 0.0014 mV, ss_cold
+     - 0.0014 mV, ss_cold
+   * - step_typical
+     - 390 to 410 mV
+     - 397.87 mV
+     - 397.86 mV
+   * - step
+     - 355 to 450 mV
+     - 361.92 to 441.80 mV
+     - 361.90 to 441.79 mV
+   * - startup
+     - at most 1 mV
+     - 0.0001 mV, ff_hot
+     - 0.0002 mV, ss_hot
+   * - pm_integrate
+     - at least 60 deg
+     - 83.7 deg, ff_hot
+     - 85.5 deg, ff_hot
+   * - pm_reset
+     - at least 45 deg
+     - 69.2 deg, ff_hot
+     - 73.6 deg, ss_hot
+   * - noise
+     - at most 500 uV
+     - 179 uV, ss_hot
+     - 187 uV, ss_hot
+   * - iq_nominal (tt)
+     - none
+     - 31.64 uA
+     - 32.46 uA
+   * - iq_mismatch, 20 seeds
+     - at most 83.3 uA and twice the nominal
+     - 39.81 uA, ff_hot (1.26 times)
+     - 40.95 uA, ff_hot (1.26 times)
+   * - boost_mirror
+     - at least 1.5
+     - 2.63, ff_cold
+     - 3.23, ff_cold
+   * - boost_sink
+     - at least 30 uA
+     - 41.3 uA, ss_hot
+     - 54.7 uA, ss_hot
+   * - boost_source
+     - at least 30 uA
+     - 47.4 uA, ss_cold
+     - 65.7 uA, ss_cold
+   * - reset_overshoot
+     - at most 100 mV
+     - 74.5 mV, ff_hot
+     - 76.7 mV, ff_hot
+   * - integrate_undershoot
+     - at most 10 mV
+     - 7.98 mV, ff_cold
+     - 2.35 mV, ff_cold
+   * - integrate_floor
+     - at least 0 mV
+     - 34.9 mV, ss_hot
+     - 39.9 mV, ss_hot
+   * - output_floor
+     - at most 0.30 V
+     - 0.294 V, ff_hot
+     - 0.294 V, ff_hot
+
+The lower end of the step row lies 0.024 mV lower and its upper end
+0.011 mV lower. Both ends move with the open-loop gain in the same
+direction, and none of the sizes tried in the decks raised the lower end
+without the upper. The output ceiling fell by 2 to 4 mV (0.745 V at
+ss_hot). Neither the model bench, the crossings, the mismatch run of the
+step bench nor the application bench was run on these sizes. The fault
+``cascode_diode_long``, whose row is the model's nonlinearity, was checked
+only on the range bench, where it puts the floor at 0.30 to 0.45 V. The
+fault ``replica_like_m3b`` still fails ``boost_mirror`` (0.92 at ss_hot).
+Both fault patches were rewritten on the new lines of the bias generator.

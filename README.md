@@ -65,6 +65,8 @@ The datasheet, `doc/datasheet.rst`, lists every row with its least, typical and 
 
 Drawing the feedback block, the clock generator and the top-level wires moved no locked transistor row by more than 1.1 mV, 1.6 ns or 1.9 uA, and the model's settling error at ff_cold fell from 55.8% to 53.7%. The quiescent current under mismatch changed most (41.7 uA to 39.8 uA) while the nominal current stayed at 31.6 uA, so the change lies in the mismatch draws, which follow the devices of the netlist that the fixed seeds are applied to; no run took the two apart.
 
+The sizes of the OTA and the bias generator changed after this run to reach the stretch slope (design notes, section 28). With them the step bench on the extracted blocks gives least peak slopes of 4.40 V/us on the integrate step and 4.53 V/us on the reset recovery, both at ss_hot, and 41.7 uW at tt. The whole sign-off has not been run on them, and the table above still holds the figures of c919869.
+
 The model's settling is the one row not met. The model's nodes are the OTA's own inner nets, each device law and capacitance fitted at the corner from block simulations of the extracted OTA and bias generator. Its output step agrees with the extracted transistors' within 0.014% of the span, and its settling lies within 15% of theirs at ss_hot (5.4%) and ff_hot (9.4%). At tt it settles 25% late, and at ss_cold and ff_cold 22% and 54% early, because the transistors' boosted mirror releases late enough to undershoot the settled level by 5.7 mV and 8.0 mV there, while the model undershoots by 2.4 mV and 0.2 mV. Five attempts on the model are recorded in the design notes (sections 21 and 22), and the row stands in `signoff/pending` with its best figure. The mismatch run of the step bench (`make mismatch-step`, `doc/results/mismatch_step.md`) gives 3.22 V/us and 3.51 V/us peak slopes and 641 ns settling at ss_hot in the worst sample, and the crossings of the ranges and two points inside them (`make crossings`, `doc/results/crossings.md`) hold every binding row but the two that apply at tt alone, with 463 ns the slowest settling and the model's settling 5.8% to 55.4% from the transistors'. Both ran on 2026-12-24 with only the OTA and the bias generator drawn, and were not run again on the whole extracted amplifier. The application bench (`make application`, `doc/results/application.md`), with the output into an ADC track-and-hold that kicks it by 0.69 V at each phi_int rise, settles within 402 to 485 ns at the five corners.
 
 ## Layout
@@ -93,11 +95,11 @@ Each block and the macro pass signoff's DRC, LVS and extraction in their own con
 
 | block | area | extracted capacitors | block rows |
 |---|---|---|---|
-| eupslew_ota | 1026 um2 (44.0 um by 23.3 um) | 119 | sunk current at 94 mV 42.9 uA (at least 30), inn to out coupling 0 fF (at most 10), tie distance 6.1 um (at most 20) |
-| eupslew_bias | 302 um2 | 27 | supply current 2.88 uA (at most 3), vrep 0.416 V (at least 0.1), tie distance 13.0 um (at most 20) |
+| eupslew_ota | 1026 um2 (44.0 um by 23.3 um) | 119 | sunk current at 94 mV 55.4 uA (at least 30), inn to out coupling 0 fF (at most 10), tie distance 6.1 um (at most 20) |
+| eupslew_bias | 288 um2 | 27 | supply current 2.88 uA (at most 3), vrep 0.419 V (at least 0.1), tie distance 12.3 um (at most 20) |
 | eupslew_fb | 1044 um2 (34.5 um by 30.27 um) | 15 | switch capacitance on inn 20.9 fF (at most 50), switch resistance 1295 ohm (at most 2000), tie distance 2.18 um (at most 20) |
 | eupslew_clkgen | 653 um2 (28.8 um by 22.68 um) | 678 | gap from phi_int falling to phi_rst rising 2.57 ns at ff_cold (at least 2) |
-| eupslew_csa | 6690 um2 (90.95 um by 73.56 um) | 836 | settling of the whole extracted macro 554 ns at ss_hot (at most 1500), in to out coupling 3.26 fF (at most 10) |
+| eupslew_csa | 6690 um2 (90.95 um by 73.56 um) | 836 | settling of the whole extracted macro 529 ns at ss_hot (at most 1500), in to out coupling 3.26 fF (at most 10) |
 
 `layout/rules.py` measures two of the kit's rules on the GDS as well: the largest distance from N+ active outside an n-well to a substrate tie (LU.b, at most 20 um) and the least space beside wide metal on Metal1 to TopMetal2. Its figures are rows of the drawn blocks' configurations.
 
