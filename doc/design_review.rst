@@ -389,8 +389,8 @@ clock generator and the macro, are in section 7.
 
 W4 to W6 came from a reading of the routed clock generator and of a trial
 run of signoff's analog checks on it; Q1, Q2 and Q5 from a reading of the
-plan to draw the whole amplifier as one macro. Q3 and Q4 concern the
-power-down, which is not built yet.
+plan to draw the whole amplifier as one macro. Q3 and Q4 came from the same
+reading and concern the power-down and the stretch slope.
 
 .. list-table::
    :header-rows: 1
@@ -468,4 +468,35 @@ power-down, which is not built yet.
      - Each row names what it ran on: extracted, model, model against
        extracted, Icarus or flow.
      - The README's table and the datasheet's table.
+     - covered
+   * - Q3
+     - serious
+     - "pd forces phi_int low at once" and "no phi_int pulse at pd's entry
+       or exit" contradict each other. pd rising in an integrate phase
+       would cut it short and the ADC would sample an unsettled output,
+       and pd falling with clk low would start a short phase. The
+       zero-delay Icarus bench cannot show the race.
+     - pd is taken only in a reset phase, by a flip-flop clocked by the
+       reset request (clk high or rst_n low) and cleared by rst_n, whose
+       output keeps the reset phase requested. It changes only while the
+       reset phase is already requested, and after it falls a whole
+       clk-high reset phase passes before the next integrate phase.
+     - Rows ``pd_phases_cut``, ``pd_phases_whole`` and ``pd_rst_glitches``
+       of the transistor bench ``clkgen_pd``, which sweeps pd's edges
+       across clk at the five corners on the extracted clock generator;
+       the Icarus bench for the order of events (row ``logic_bench``);
+       rows ``pd_supply``, ``pd_output`` and ``wake_up`` of the bench
+       ``powerdown``.
+     - covered
+   * - Q4
+     - serious
+     - The stretch slope work required the model to meet model_settle,
+       which the model work may leave pending after three attempts, so
+       the stretch could never finish.
+     - The model, refitted with the power-down switches on the mirror
+       gates, meets model_settle or, where that row stands pending, its
+       settle error gets no worse at any corner.
+     - Row ``model_settle`` of the run named in the datasheet, against the
+       figures of the run before the power-down (design notes, section
+       29).
      - covered
