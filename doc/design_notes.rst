@@ -610,7 +610,8 @@ track (LVS, "the ports vcn and vrep are shorted"). The pull-up now stands
 next to M11C in the PMOS row and joins its drain there. DRC then found the
 two PMOS switches more than 20 um from the only n-well tie (LU.a) and two
 gate contacts under the Metal1 minimum area (M1.d). A second tie above the
-switches and contact pads fixed both, for 328 um2 against 302 um2.
+switches and contact pads fixed both. With the sizes of section 28 the
+block is 324.9 um2 against 288 um2 without the switches.
 
 In the OTA the g3 and g4 pull-ups sit in the well over the PMOS cascodes
 and reach the mirror gates on two Metal2 tracks and the gates' own Metal3
@@ -618,5 +619,9 @@ risers, and the y1 and out pull-downs sit under the vss rail. The new
 risers first ended 0.04 um short of the old ones (M3.b). signoff's
 extraction of that drawing had not finished after 14 minutes and was
 stopped; the cause was not looked into. With the risers started on the
-gate buses it took a second, and the OTA passes DRC, LVS and its rows at
-1,104 um2 against 1,026 um2 (``signoff run signoff/eupslew_ota.toml``).
+gate buses it took a second. The 14 um cascodes of section 28 left no room
+for the pull-ups under the mirrors' top edge, so the two tracks now run
+over the pull-ups and the vdd rail sits above them, 0.9 um higher. The OTA
+passes DRC, LVS and its rows at 1,143.2 um2 against 1,026 um2
+(``signoff run signoff/eupslew_ota.toml`` and ``signoff/eupslew_bias.toml``
+after ``make gds`` with the sizes of section 28).

@@ -134,7 +134,9 @@ def tie_dummy(island, y):
 # ------------------------------------------------------------------------------
 
 # Heights: the vss rail with the tie row, the NMOS band, then the n-well with
-# the replica cascodes, the mirrors and the vdd rail with the well ties.
+# the replica cascodes, the mirrors and the vdd rail with the well ties. The
+# g3 and g4 pull-ups sit over the PMOS cascodes, under their two Metal2
+# tracks to the mirror gates, and the rail clears both.
 VSS_TOP    = 1.6
 NMOS_Y     = VSS_TOP + 0.8
 NMOS_TOP   = NMOS_Y + max(unit(name) for name in ("xm1a", "xm7", "xm9"))
@@ -142,7 +144,11 @@ WELL_Y     = NMOS_TOP + 1.2
 REPLICA_Y  = WELL_Y + 1.0
 MIRROR_Y   = REPLICA_Y + unit("xm3c") + 0.9
 MIRROR_TOP = MIRROR_Y + unit("xm3a")
-VDD_Y      = MIRROR_TOP + 0.7
+PMOS_CASCODE_Y = MIRROR_Y + 1.0
+PULL_UP_Y  = PMOS_CASCODE_Y + unit("xm5") + 1.2
+G3_HIGH_Y  = max(MIRROR_TOP - 1.4, PULL_UP_Y + unit("xms3") + 0.4)
+G4_HIGH_Y  = G3_HIGH_Y + 0.8
+VDD_Y      = max(MIRROR_TOP, G4_HIGH_Y) + 0.7
 TOP        = VDD_Y + 1.8
 
 # Metal2 tracks over the NMOS band
@@ -153,8 +159,7 @@ X2_Y       = NMOS_Y + 3.6
 Y1_LOW_Y   = NMOS_Y + 4.1
 VBN_Y      = NMOS_TOP + 0.9
 
-# PMOS cascodes and Metal2 tracks over the mirrors
-PMOS_CASCODE_Y  = MIRROR_Y + 1.0
+# Metal2 tracks over the mirrors
 REPLICA_TRACK_Y = REPLICA_Y + unit("xm3c") / 2
 DROP_Y          = MIRROR_Y + 1.0
 X1_Y            = MIRROR_Y + 2.0
@@ -400,17 +405,13 @@ via(y1_riser, Y1_LOW_Y, "Metal2", "Metal3")
 via(out_low, pull_down.bottom + pull_down.finger / 2, "Metal1", "Metal3")
 wire("Metal3", out_low, pull_down.bottom + pull_down.finger / 2, out_low, TAIL_Y)
 
-# The g3 and g4 pull-ups sit in the well over the PMOS cascodes, and reach
-# the mirror gates on Metal2 tracks over the mirrors and the gates' own risers.
-PULL_UP_Y = PMOS_CASCODE_Y + unit("xm5") + 1.4
+# The g3 and g4 pull-ups reach the mirror gates on Metal2 tracks over the
+# mirrors and the gates' own risers.
 pull_up = Island("pmos", cascode_p[0].x, PULL_UP_Y, "xms3", ["g3", "vdd", "g4"],
                  ["sleep_b", "sleep_b"])
-assert pull_up.top + 0.3 < MIRROR_TOP
 extend_strips([pull_up], "vdd", VDD_Y)
 sleep_b_bus = gate_bus([pull_up], "sleep_b", -1, reach=[WIDTH - 0.15])
 
-G3_HIGH_Y = MIRROR_TOP - 1.4
-G4_HIGH_Y = MIRROR_TOP - 0.6
 for net, riser, bus, high in (("g3", g3_x, g3_bus, G3_HIGH_Y), ("g4", g4_x, g4_bus, G4_HIGH_Y)):
     strip = pull_up.strips_on(net)[0]
     drawing.box("Metal1", strip - 0.08, pull_up.top, strip + 0.08, high)
