@@ -18,7 +18,8 @@ rrst        rst_source rst_n  1k
 cwire_clk   clk        0  20f
 cwire_rst_n rst_n      0  20f
 
-xclkgen     vdd 0 clk rst_n phi_rst phi_rst_b phi_int phi_int_b eupslew_clkgen
+* pd tied low
+xclkgen     vdd 0 clk rst_n 0 phi_rst phi_rst_b phi_int phi_int_b sleep sleep_b eupslew_clkgen
 
 * loads
 xfb         vdd 0 inn out phi_rst phi_rst_b eupslew_fb
@@ -31,6 +32,9 @@ cwire_rst   phi_rst    0  20f
 cwire_rst_b phi_rst_b  0  20f
 cadc        phi_int    0  100f
 cwire_int_b phi_int_b  0  20f
+* sleep and sleep_b: switch gates in the OTA and bias generator and their wiring
+csleep      sleep      0  45f
+csleep_b    sleep_b    0  45f
 
 .csparam half   = {vdd/2}
 .csparam high   = {0.9*vdd}
