@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.py  step, start-up and output range figures
+# measure.py  step, start-up, output range and power-down figures
 # ==============================================================================
 
 import sys
@@ -12,7 +12,7 @@ from eupslew.raw import RawError, read_raw
 
 USAGE = ("usage: python3 -m eupslew.measure step STEP.raw"
          " | startup RAMP.raw REFERENCE.raw | range RANGE.raw"
-         " | application APPLICATION.raw")
+         " | application APPLICATION.raw | power_down POWER_DOWN.raw")
 
 # ------------------------------------------------------------------------------
 # Measurement rules
@@ -31,6 +31,14 @@ MIN_SUPPLY     = 0.1
 MIN_EXCITATION = 10e-3
 MIN_CUT_RESET  = 0.9
 SAMPLE_GUARD   = 2e-9      # before the fall of phi_int, where an ADC switch injects charge into out
+
+# Power-down bench of the clock generator
+PD_WINDOW      = 10e-9     # after a clk or rst_n edge, in which the edges it causes must lie
+PD_GUARD       = 20e-9     # after sleep rises, for the phases to settle at the entry
+HIGH_BAND      = 0.9
+LOW_BAND       = 0.1
+PD_SIGNALS     = ("clk", "rst_n", "phi_rst", "phi_rst_b", "phi_int", "phi_int_b",
+                  "sleep", "sleep_b")
 
 # Output range fixture of the step bench
 RANGE_GRID     = 1e-3
@@ -167,16 +175,21 @@ class Cycle:
     rst_cut: bool
 
 
+def supply_level(plot):
+    """Supply of the run from v(vdd), in V."""
+    # The supply may ramp at the start, so its level is taken from the second half of the run.
+    time = plot.time
+    late = time >= 0.5 * (time[0] + time[-1])
+    supply = float(np.median(plot.vector("v(vdd)")[late]))
+    if supply < MIN_SUPPLY:
+        raise MeasureError(f"supply v(vdd) is only {supply:.4f} V")
+    return supply
+
+
 def find_edges(plot, excitation_name="v(exc)"):
     """Phase edges at half the supply and excitation edges at half its swing."""
     time = plot.time
-    supply_trace = plot.vector("v(vdd)")
-
-    # The supply may ramp at the start, so its level is taken from the second half of the run.
-    late = time >= 0.5 * (time[0] + time[-1])
-    supply = float(np.median(supply_trace[late]))
-    if supply < MIN_SUPPLY:
-        raise MeasureError(f"supply v(vdd) is only {supply:.4f} V")
+    supply = supply_level(plot)
 
     int_rise, int_fall = crossings(time, plot.vector("v(phi_int)"), 0.5 * supply,
                                    HYSTERESIS * supply)
@@ -494,10 +507,157 @@ def application_cycle(time, out, cycle):
 
 
 # ------------------------------------------------------------------------------
+# Power-down figures
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Excursion:
+    start: float
+    stop: float
+    extreme: float
+    open_start: bool
+    open_stop: bool
+
+
+def excursions(time, values, level, upward):
+    """Intervals in which values lie above level (upward) or below it, with their extreme."""
+    beyond = values > level if upward else values < level
+    changes = np.flatnonzero(beyond[1:] != beyond[:-1]) + 1
+    bounds = np.concatenate(([0], changes, [len(values)]))
+    found = []
+    for first, stop in zip(bounds[:-1], bounds[1:]):
+        if not beyond[first]:
+            continue
+        last = stop - 1
+        open_start = first == 0
+        open_stop = last == len(values) - 1
+        start = float(time[0]) if open_start else interpolate_time(time, values, first - 1, level)
+        end = float(time[-1]) if open_stop else interpolate_time(time, values, last, level)
+        segment = values[first:stop]
+        extreme = float(segment.max() if upward else segment.min())
+        found.append(Excursion(start, end, extreme, bool(open_start), bool(open_stop)))
+    return found
+
+
+def follows(moments, moment):
+    """Whether moment lies within PD_WINDOW after one of moments."""
+    cause = last_before(moments, moment)
+    return cause is not None and moment - cause <= PD_WINDOW
+
+
+def high_windows(time, rises, falls):
+    """(start, stop) from each rise to the next fall, the run's ends taking missing edges."""
+    windows = []
+    if falls.size and (not rises.size or falls[0] < rises[0]):
+        windows.append((float(time[0]), float(falls[0])))
+    for rise in rises:
+        fall = first_between(falls, rise, np.inf)
+        windows.append((float(rise), float(time[-1]) if fall is None else fall))
+    return windows
+
+
+def power_down_figures(plot):
+    """Figures of the clock generator's power-down bench as a dict of name to count."""
+    with measuring(plot):
+        return measure_power_down(plot)
+
+
+def measure_power_down(plot):
+    time = plot.time
+    supply = supply_level(plot)
+    levels = {name: plot.vector(f"v({name})") for name in PD_SIGNALS}
+    high, low = HIGH_BAND * supply, LOW_BAND * supply
+
+    def edges(name):
+        return crossings(time, levels[name], 0.5 * supply, HYSTERESIS * supply)
+
+    clk_rise, clk_fall = edges("clk")
+    rst_rise, rst_fall = edges("rst_n")
+    if clk_rise.size < 2 or clk_fall.size < 2:
+        raise MeasureError(f"clk makes {clk_rise.size} rising and {clk_fall.size} "
+                           f"falling edges, so the clock did not run")
+
+    # Integrate phases: phi_int away from ground. A whole one leaves ground just
+    # after a clk fall (or rst_n rising), reaches the high band and returns just
+    # after the next clk rise (or rst_n falling).
+    opening = np.sort(np.concatenate((clk_fall, rst_rise)))
+    closing = np.sort(np.concatenate((clk_rise, rst_fall)))
+    phases = excursions(time, levels["phi_int"], low, upward=True)
+    whole = []
+    for phase in phases:
+        opened = last_before(opening, phase.start)
+        closed = None if opened is None else first_between(closing, opened, np.inf)
+        if (not phase.open_start and not phase.open_stop and phase.extreme > high
+                and opened is not None and phase.start - opened <= PD_WINDOW
+                and closed is not None and closed <= phase.stop <= closed + PD_WINDOW):
+            whole.append(phase)
+
+    # A clk fall with rst_n high and sleep low must start a phase before the
+    # next rise, unless the run ends first.
+    starts = np.array([phase.start for phase in phases])
+    missing = 0
+    for fall in clk_fall:
+        rise = first_between(clk_rise, fall, np.inf)
+        if rise is None:
+            continue
+        if (np.interp(fall, time, levels["rst_n"]) > 0.5 * supply
+                and np.interp(fall, time, levels["sleep"]) < 0.5 * supply
+                and first_between(starts, fall, rise) is None):
+            missing += 1
+
+    # phi_rst away from the high band, or phi_rst_b away from ground, is a
+    # glitch unless it reaches the other rail around an integrate phase.
+    glitches = 0
+    for name, upward in (("phi_rst", False), ("phi_rst_b", True)):
+        for drop in excursions(time, levels[name], low if upward else high, upward):
+            swung = drop.extreme > high if upward else drop.extreme < low
+            framed = any(drop.start <= phase.start and phase.stop <= drop.stop
+                         for phase in phases if phase.extreme > high)
+            if not (swung and framed):
+                glitches += 1
+
+    # Power-down: once the entry has settled, the phases sit on their rails
+    # until sleep falls.
+    sleep_rise, sleep_fall = edges("sleep")
+    windows = high_windows(time, sleep_rise, sleep_fall)
+    held_faults = 0
+    for start, stop in windows:
+        if stop - start <= PD_GUARD:
+            held_faults += 1
+            continue
+        what = f"power-down from {microseconds(start)}"
+        for name, rail in (("phi_rst", "high"), ("phi_rst_b", "low"), ("phi_int", "low"),
+                           ("phi_int_b", "high")):
+            _, stretch = window(time, levels[name], start + PD_GUARD, stop, what)
+            if (stretch.min() < high) if rail == "high" else (stretch.max() > low):
+                held_faults += 1
+                break
+
+    # sleep and sleep_b move only just after a clk rise or rst_n falling.
+    late = 0
+    for name in ("sleep", "sleep_b"):
+        for moment in np.concatenate(edges(name)):
+            if not (follows(clk_rise, moment) or follows(rst_fall, moment)):
+                late += 1
+
+    return {
+        "phases_whole":   len(whole),
+        "phases_cut":     len(phases) - len(whole),
+        "phases_missing": missing,
+        "rst_glitches":   glitches,
+        "sleep_windows":  len(windows),
+        "held_faults":    held_faults,
+        "sleep_late":     late,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
     text = np.format_float_positional(value, precision=7, unique=True, fractional=False,
                                       trim="0")
     return f"{name} = {text}"
@@ -525,6 +685,9 @@ def main(argv=None):
             for name, value in application_figures(read_raw(args[1])).items():
                 values = value if isinstance(value, list) else [value]
                 lines.extend(format_figure(name, single) for single in values)
+        elif len(args) == 2 and args[0] == "power_down":
+            figures = power_down_figures(read_raw(args[1]))
+            lines = [format_figure(name, value) for name, value in figures.items()]
         elif len(args) == 3 and args[0] == "startup":
             error = startup_figure(read_raw(args[1]), read_raw(args[2]))
             lines = [format_figure("first_step_error_mv", error)]

@@ -273,3 +273,114 @@ def plot_bytes(vectors, binary=True, plotname="Transient Analysis"):
 def write_raw(path, vectors, binary=True, plotname="Transient Analysis"):
     path.write_bytes(plot_bytes(vectors, binary, plotname))
     return path
+
+
+# ------------------------------------------------------------------------------
+# Power-down bench of the clock generator
+# ------------------------------------------------------------------------------
+
+PD_PERIOD      = 200e-9
+PD_START       = 100e-9    # first clk rise
+PD_CLK_EDGE    = 2e-9
+PD_EDGE        = 0.2e-9
+SLEEP_DELAY    = 0.6e-9    # clk rise or rst_n fall to the sleep edge
+RST_FALL_LAG   = 1.0e-9    # clk fall to phi_rst fall
+INT_RISE_LAG   = 1.5e-9    # clk fall to phi_int rise
+INT_FALL_LAG   = 0.5e-9    # clk rise to phi_int fall
+RST_RISE_LAG   = 3.5e-9    # clk rise to phi_rst rise
+
+
+@dataclass
+class PowerDown:
+    """A clock generator run, its power-downs given by the clk rises that start and end them."""
+    periods: int = 14
+    sleeps: tuple = ((1, 3), (5, 8), (10, 11))
+    rst_low: tuple = ()              # (fall, rise) moments of rst_n after the initial release
+    cut: tuple = ()                  # integrate phases, by count, that end mid-phase
+    late: tuple = ()                 # integrate phases that start 30 ns late
+    dropped: tuple = ()              # integrate phases left out
+    extra: tuple = ()                # clk-low halves, by their rise, that run a phase asleep
+    runts: tuple = ()                # moments of a 1 ns phi_rst dip to half the supply
+    sleep_lag: dict = None           # extra delay of sleep edges, numbered rise, fall, rise...
+
+
+def clock_rise(index):
+    return PD_START + index * PD_PERIOD
+
+
+def power_down_bench(run=None, stop=None):
+    """Vectors of the power-down bench as ngspice saves them, and the expected counts."""
+    run = PowerDown() if run is None else run
+    stop = clock_rise(run.periods) + PD_PERIOD / 4 if stop is None else stop
+    rises = [clock_rise(index) for index in range(run.periods + 1)]
+    falls = [rise + PD_PERIOD / 2 for rise in rises]
+    release = PD_START + PD_PERIOD / 4
+    rst_low = [(-1.0, release)] + list(run.rst_low)
+
+    def rst_high(moment):
+        return not any(down <= moment < up for down, up in rst_low)
+
+    # sleep windows, cut short where rst_n falls inside them
+    windows = []
+    for entry, leave in run.sleeps:
+        start = rises[entry] + SLEEP_DELAY
+        end = rises[leave] + SLEEP_DELAY
+        for down, _ in rst_low:
+            if start < down < end:
+                end = down + SLEEP_DELAY
+        windows.append([start, end])
+    for number, delay in (run.sleep_lag or {}).items():
+        windows[number // 2][number % 2] += delay
+
+    def asleep(moment):
+        return any(start <= moment < end for start, end in windows)
+
+    # integrate phases
+    int_spans, rst_lows = [], []
+    count = 0
+    for index, fall in enumerate(falls[:-1]):
+        closing = rises[index + 1]
+        runs = rst_high(fall) and rst_high(closing - 1e-9) and not asleep(fall)
+        if index in run.extra:
+            runs = True
+        if not runs:
+            continue
+        if count not in run.dropped:
+            on = fall + INT_RISE_LAG + (30e-9 if count in run.late else 0.0)
+            off = (fall + closing) / 2 if count in run.cut else closing + INT_FALL_LAG
+            int_spans.append((on, off))
+            rst_lows.append((fall + RST_FALL_LAG, closing + RST_RISE_LAG))
+        count += 1
+
+    events = ([moment for pair in rst_low[1:] for moment in pair] + rises + falls
+              + [moment for span in int_spans + rst_lows for moment in span]
+              + [moment for window in windows for moment in window] + list(run.runts))
+    pieces = [np.arange(0.0, stop, BASE_STEP), [stop]]
+    for moment in events:
+        pieces.append(moment + np.arange(-3e-9, 12e-9, FINE_STEP))
+    moments = np.unique(np.concatenate(pieces))
+    moments = moments[(moments >= 0.0) & (moments <= stop)]
+
+    clk = pulses(moments, [(rise, rise + PD_PERIOD / 2) for rise in rises], VDD, PD_CLK_EDGE)
+    rst_spans = [(up, down) for (_, up), (down, _)
+                 in zip(rst_low, rst_low[1:] + [(stop + 1.0, None)])]
+    rst_n = pulses(moments, rst_spans, VDD, PD_EDGE)
+    sleep = pulses(moments, windows, VDD, PD_EDGE)
+    phi_int = pulses(moments, int_spans, VDD, PD_EDGE)
+    phi_rst = VDD - pulses(moments, rst_lows, VDD, PD_EDGE)
+    for moment in run.runts:
+        phi_rst -= pulses(moments, [(moment, moment + 1e-9)], VDD / 2, PD_EDGE)
+
+    vectors = {
+        "time":      moments,
+        "clk":       clk,
+        "rst_n":     rst_n,
+        "phi_rst":   phi_rst,
+        "phi_rst_b": VDD - phi_rst,
+        "phi_int":   phi_int,
+        "phi_int_b": VDD - phi_int,
+        "sleep":     sleep,
+        "sleep_b":   VDD - sleep,
+        "vdd":       np.full_like(moments, VDD),
+    }
+    return vectors, {"phases": count, "windows": len(windows)}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_measure.py  step and start-up figures on synthetic waveforms
+# test_measure.py  step, start-up and power-down figures on synthetic waveforms
 # ==============================================================================
 
 import re
@@ -9,12 +9,13 @@ import pytest
 
 from conftest import figures, run_measure
 from eupslew.measure import (MeasureError, RISE_BLANKING, checked_cycles, cycle_figures,
-                             find_edges, initial_level, peak_slope, startup_figure,
-                             step_figures, window_mean)
+                             find_edges, high_windows, initial_level, peak_slope,
+                             power_down_figures, startup_figure, step_figures, window_mean)
 from eupslew.raw import RawError, read_raw
 from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RANGE_CEILING, RANGE_FLOOR,
-                       RST_FALL_DELAY, SUPPLY_CURRENT, V_RESET, VDD, Cycle, plot_bytes,
-                       range_fixture, step_bench, write_raw)
+                       RST_FALL_DELAY, SUPPLY_CURRENT, V_RESET, VDD, Cycle, PowerDown,
+                       clock_rise, plot_bytes, power_down_bench, range_fixture, step_bench,
+                       write_raw)
 
 STEP_NAMES = ["step_mv", "step_mv", "step_mv", "settle_ns", "slope_fall_vus",
               "slope_rise_vus", "reset_error_mv", "gap_ns", "margin_ns", "power_uw",
@@ -499,3 +500,121 @@ def test_cli_usage_errors(args):
     assert run.returncode == 2
     assert run.stdout == ""
     assert run.stderr.strip().startswith("usage: python3 -m eupslew.measure")
+
+
+# ------------------------------------------------------------------------------
+# Power-down bench of the clock generator
+# ------------------------------------------------------------------------------
+
+PD_CLEAN = {"phases_cut": 0, "phases_missing": 0, "rst_glitches": 0, "held_faults": 0,
+            "sleep_late": 0}
+
+
+def power_down(tmp_path, run=None, binary=True, **options):
+    vectors, expected = power_down_bench(run, **options)
+    path = write_raw(tmp_path / "clkgen_pd.raw", vectors, binary)
+    return power_down_figures(read_raw(path)), expected
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_power_down_clean_run(tmp_path, binary):
+    result, expected = power_down(tmp_path, binary=binary)
+    assert result == dict(PD_CLEAN, phases_whole=expected["phases"],
+                          sleep_windows=expected["windows"])
+    assert expected == {"phases": 8, "windows": 3}
+
+
+def test_power_down_rst_n_falling_in_power_down_is_clean(tmp_path):
+    fall, rise = clock_rise(6) - 50e-9, clock_rise(7) + 50e-9
+    result, expected = power_down(tmp_path, PowerDown(rst_low=((fall, rise),)))
+    assert result == dict(PD_CLEAN, phases_whole=expected["phases"], sleep_windows=3)
+
+
+@pytest.mark.parametrize("run, changed", [
+    (PowerDown(cut=(2,)),            {"phases_cut": 1, "phases_whole": 7}),
+    (PowerDown(late=(0, 4)),         {"phases_cut": 2, "phases_whole": 6}),
+    (PowerDown(dropped=(3,)),        {"phases_missing": 1, "phases_whole": 7}),
+    (PowerDown(extra=(6,)),          {"held_faults": 1, "phases_whole": 9}),
+    (PowerDown(runts=(clock_rise(6) + 30e-9,)), {"rst_glitches": 2, "held_faults": 1}),
+    (PowerDown(runts=(clock_rise(4) + 50e-9,)), {"rst_glitches": 2}),
+    (PowerDown(sleep_lag={1: 30e-9}), {"sleep_late": 2}),
+    (PowerDown(sleep_lag={2: 12e-9, 5: 40e-9}), {"sleep_late": 4}),
+])
+def test_power_down_faults_are_counted(tmp_path, run, changed):
+    result, expected = power_down(tmp_path, run)
+    clean = dict(PD_CLEAN, phases_whole=8, sleep_windows=3)
+    assert result == dict(clean, **changed)
+
+
+def test_power_down_glitch_at_rst_n_falling(tmp_path):
+    # phi_rst dips as rst_n falls in power-down, as it would if sleep fell
+    # before the request rose. The dip comes before sleep falls, so the
+    # power-down counts it too.
+    fall = clock_rise(6) - 50e-9
+    run = PowerDown(rst_low=((fall, clock_rise(7) + 50e-9),), runts=(fall + 0.3e-9,))
+    result, _ = power_down(tmp_path, run)
+    assert result["rst_glitches"] == 2
+    assert result["held_faults"] == 1
+
+
+def test_power_down_phase_open_at_the_end_is_cut(tmp_path):
+    result, _ = power_down(tmp_path, stop=clock_rise(13) + 150e-9)
+    assert result["phases_cut"] == 1
+    assert result["phases_whole"] == 7
+
+
+def test_sleep_windows_open_at_either_end_of_the_run():
+    time = np.linspace(0.0, 10.0, 11)
+    windows = high_windows(time, np.array([5.0]), np.array([2.0, 8.0]))
+    assert windows == [(0.0, 2.0), (5.0, 8.0)]
+    assert high_windows(time, np.array([3.0]), np.array([])) == [(3.0, 10.0)]
+
+
+def test_power_down_stopped_clock_fails(tmp_path):
+    vectors, _ = power_down_bench()
+    vectors["clk"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="the clock did not run"):
+        power_down_figures(read_raw(write_raw(tmp_path / "stopped.raw", vectors)))
+
+
+def test_cli_power_down_prints_every_count(tmp_path):
+    vectors, _ = power_down_bench()
+    run = run_measure("power_down", write_raw(tmp_path / "clkgen_pd.raw", vectors))
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == [
+        "phases_whole = 8", "phases_cut = 0", "phases_missing = 0", "rst_glitches = 0",
+        "sleep_windows = 3", "held_faults = 0", "sleep_late = 0"]
+
+
+def broken_power_down(tmp_path):
+    vectors, _ = power_down_bench()
+    binary = plot_bytes(vectors)
+    start = binary.index(b"Binary:\n") + len(b"Binary:\n")
+    point = len(vectors) * 8
+    (tmp_path / "truncated.raw").write_bytes(binary[:start + 40 * point + point // 3])
+    ascii = plot_bytes(vectors, binary=False).decode("ascii")
+    head, values = ascii.split("Values:\n", 1)
+    garbled = values.replace("\t1.200000000000000e+00", "\t1.2OOOOOOOOOOOOOOe+00", 1)
+    (tmp_path / "garbled.raw").write_text(head + "Values:\n" + garbled)
+    no_sleep_b = {name: values for name, values in vectors.items() if name != "sleep_b"}
+    return {
+        "truncated binary": (tmp_path / "truncated.raw", "truncated"),
+        "garbled ascii":    (tmp_path / "garbled.raw", "non-numeric value"),
+        "missing vector":   (write_raw(tmp_path / "no_sleep_b.raw", no_sleep_b),
+                             r"vector v\(sleep_b\) is missing"),
+        "missing file":     (tmp_path / "absent.raw", "cannot read"),
+    }
+
+
+@pytest.mark.parametrize("case", ["truncated binary", "garbled ascii", "missing vector",
+                                  "missing file"])
+def test_cli_power_down_fails_cleanly(tmp_path, case):
+    path, message = broken_power_down(tmp_path)[case]
+    run = run_measure("power_down", path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("eupslew.measure: error: ")
+    assert str(path) in lines[0]
+    assert re.search(message, lines[0])

@@ -9,3 +9,5 @@
 The model fit is tested on characterisations of the compiled model itself with known parameters, those of a fit of the extracted OTA at tt. `tests/test_model.py` runs the bench's own characterisation decks on it, with `model_header.spice` in place of the kit's header (1.2 V, vcm 0.75 V, 27 C) and `ideal_bias.spice` in place of the extracted bias generator. That bias generator is a set of ideal sources at the bias levels of the typical corner, each behind 1 kOhm so that the held deck can force the bias nets too. The fit must recover the known parameters, and a model with the mirror gate capacitance halved or the input pair current doubled must be told apart (the halved gate also by the step current of the model check). The halved gate capacitance must come out halved, and the fitted mirror gate capacitance must lie within 5% of the known one at every gate level. A run with every net of the model forced compares the compiled model's currents with the equations of the fit. The tests also delete each kind of raw file, truncate one, drop a vector, garble a value in an ASCII copy, exchange the two gate currents of the pair sweep (a swapped input polarity) and flip the sign of the output sweep. No raw file is committed.
 
 `wires/` holds a small top level, written by hand, (`schematic.spice`: `blocka` from in to mid, then `blockb` from mid to out) with an extraction of each block and of the whole macro, written by hand in the form that Magic writes. The macro holds 2 fF more than `blocka` on in, 0.7 fF from in to out that no block holds, 2.5 fF more on the top-level net mid than the two blocks together, and 0.4 fF from mid to the inner net n1 of `xa`, of which `blocka` itself holds 0.1 fF, so 0.3 fF goes from mid to vss. out holds the same in the macro as in `blockb` and gets no load, and the 10 fF between the supplies is left out. The tests raise the capacitance of out in `blockb` by 0.4 fF, which must read as shielding and give no load, and by 1 fF, which must fail; they also drop the net mid from the macro, take a port from `blocka`, delete a block's and the macro's extraction, garble a value and rename the macro's subcircuit, each of which must make `python3 -m eupslew.wires` fail without writing its output. The generated deck must load in ngspice and give the known charge.
+
+The clock generator's power-down bench is tested on waveforms that `tests/synthetic.py` draws from a list of power-downs, each entered and left at a clk rise: a 200 ns clock, sleep and sleep_b, and phases that follow clk with fixed lags. Faults are drawn into them one at a time: an integrate phase that ends mid-phase, one that starts 30 ns late, one left out, one that runs in power-down, a 1 ns dip of phi_rst to half the supply in power-down, in a reset phase and as rst_n falls, and sleep edges 12 ns to 40 ns late. rst_n falling in power-down must read clean. A truncated binary copy, an ASCII copy with one garbled value, a copy without sleep_b and a missing file must make `python3 -m eupslew.measure power_down` fail. No raw file is committed.
