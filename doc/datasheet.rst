@@ -308,7 +308,52 @@ to the phases. The results of the run named in section 4 are listed below.
      - 18, 28.8 um by 22.68 um (653 um2)
      - 
 
-8 Layout and area
+8 Power-down
+============
+
+A high level on pd powers the amplifier down between bursts. The clock
+generator samples pd in a flip-flop clocked by the reset request (clk high,
+or rst_n low), so pd is taken only at the start of a reset phase. Raised in
+an integrate phase, pd lets that phase run to its end, and the amplifier
+powers down at the next rising edge of clk. Lowered, it is taken at the
+next rising edge of clk, and the whole reset phase that follows passes
+before the next integrate phase, so the ADC never samples a phase cut short
+and no phase starts half-way. pd has no setup or hold time against clk: a
+sample taken at the edge resolves inside the reset phase that the request
+holds anyway. rst_n low clears the flip-flop, so the amplifier runs and is
+held in reset, as at start-up, whatever pd is.
+
+While powered down the clock generator holds phi_rst high and phi_int low
+and its outputs no longer toggle, whatever clk does. The iref pin is pulled
+to vss, which turns off the tail and every branch of the bias generator.
+The mirror gates, the cascode gates and the replica level are parked at
+their rails, and out is held at vss, so the reset switch holds in at vss
+as well. A reference left on by the microcontroller flows into vss through
+the iref pin (1 uA), and it should be switched off with pd where that
+current matters. The supply current below excludes it.
+
+The power-down bench (``benches/powerdown.sp``) raises pd in the middle of
+the third integrate phase, holds it for three cycles and lowers it in the
+middle of a reset phase, with the clock running at 250 kHz throughout and
+the excitation stopped. The supply current is averaged over the last whole
+clock period before pd falls. The wake-up time runs from pd falling to the
+settling instant of the first integrate step that settles to 1 mV and lies
+within 1 mV of the step before power-down.
+
+.. include:: results/powerdown.rst
+
+Leakage of the clock generator's cells and of the OTA's wide devices sets
+the current at ff_hot. The first step after pd falls is already good at
+every corner, so the wake-up time is the wait for the next rising edge of
+clk, one whole reset phase and the step's own settling.
+
+.. figure:: powerdown.png
+
+   Entry and exit at tt: pd rises in an integrate phase that runs to its
+   end, and after pd falls the first integrate phase follows a whole reset
+   phase.
+
+9 Layout and area
 =================
 
 eupslew_csa is a hard macro of 90.95 um by 73.56 um (6,690 um2, against
@@ -432,8 +477,8 @@ the capacitor counts are those of the extracted netlists of the same run.
 
    Layout of eupslew_fb.
 
-9 Typical curves
-================
+10 Typical curves
+=================
 
 The curves are drawn by ``python3 -m eupslew.datasheet`` from the raw files
 of the run named in section 4.
@@ -456,8 +501,8 @@ of the run named in section 4.
 
    Integrate step of 0.4 pC at tt, model and extracted transistors.
 
-10 Application information
-==========================
+11 Application information
+===========================
 
 The specification's rows load out with an ideal 10 pF capacitor. The
 application bench (``benches/application.sp``, ``make application``, kept
