@@ -86,7 +86,8 @@ phi_int at its pin to the opening of its sampling switch, must therefore
 stay below 2 ns. The sensor driver must be timed from clk, never from
 phi_int, and must hold its level until the reset switch has closed (the
 benches return it 1 us after the clock rises). rst_n low holds the reset
-phase whatever clk does.
+phase whatever clk does. pd high powers the amplifier down from the next
+rising edge of clk (section 8).
 
 The timing figures below come from the transistor benches of the run named
 in section 4.
@@ -110,6 +111,14 @@ in section 4.
      - 
      - 0
      - ns
+   * - clk rising to sleep, power-down entry and exit
+     - 0.39
+     - 1.04
+     - ns
+   * - pd setup and hold against clk rising
+     - none
+     - 
+     - 
 
 4 Electrical characteristics
 ============================
@@ -268,17 +277,22 @@ figures. The curve below shows the error of the 0.4 pC step in both views.
 
 ``rtl/eupslew_clkgen.sv`` is the clock generator as a structural netlist of
 the same kit cells as its SPICE subcircuit: the request gate, the
+power-down flip-flop and the NOR gate that holds the request with it, the
 cross-coupled NOR gates, nine delay cells from phi_int and one from phi_rst,
 and the drivers. A self-checking Icarus testbench (``tb/``) checks the
 phases against a reference model through power-up with unknown inputs,
-reset with the clock running and stopped, and 1000 random half-periods
-from a fixed seed. The kit's cell models have no delay, so it checks
+reset with the clock running and stopped, 1000 random half-periods from a
+fixed seed, and pd against clk and rst_n in every order and at random
+points of a phase. It checks that sleep changes only at a rise of the
+request or with rst_n low, that every phi_int high time is a whole
+integrate phase or absent, and that no output moves in power-down. The kit's cell models have no delay, so it checks
 function and the order of events, and the gap is held by the transistor
 bench and the flow. ``flow/clkgen_flow.py`` takes the netlist through the
 stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5 % derate. The SDC breaks the NOR loop at both
 feedback arcs and times each delay chain and the paths from clk and rst_n
-to the phases. The results of the run named in section 4 are listed below.
+to the phases and to sleep. The results of the run named in section 4 are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -287,25 +301,25 @@ to the phases. The results of the run named in section 4 are listed below.
      - Value
      - Limit
    * - failed checks of the Icarus bench
-     - 0 of 13677
+     - 0 of 48539
      - 0, at least 200 checks
    * - worst setup slack (max-delay paths)
-     - 0.795 ns
+     - 0.797 ns
      - at least 0
    * - worst hold slack (min-delay paths)
-     - 0.111 ns
+     - 0.094 ns
      - at least 0
    * - slack of the 2 ns gap at the fast corner
-     - 0.130 ns
+     - 0.123 ns
      - 
    * - routing and antenna violations
      - 0
      - 0
    * - constrained endpoints
-     - 6
-     - exactly 6
+     - 8
+     - exactly 8
    * - cells, die
-     - 18, 28.8 um by 22.68 um (653 um2)
+     - 19, 28.8 um by 22.68 um (653 um2)
      - 
 
 8 Power-down
@@ -500,6 +514,23 @@ of the run named in section 4.
 .. figure:: model_step.png
 
    Integrate step of 0.4 pC at tt, model and extracted transistors.
+
+The supply rejection of the integrate phase comes from a bench of its own
+(``benches/psrr.sp``, ``make psrr``, kept out of CI), an AC run with the
+reset switch open and the output held at each end of the integrate phase
+through the loop bench's DC path. The curve is the worse of the two
+levels. From 1 kHz to about 1 MHz the output follows the supply at -32.3
+to -34.7 dB, in opposite phase, and above the loop's bandwidth the gain
+falls to -45 to -46 dB at 10 MHz. At ss_hot and ff_hot it rises towards
+1 kHz at 20 dB a decade, to -30.5 dB, the shape of a supply-dependent
+current integrated on the feedback capacitor, which the reset phase clears
+every cycle; its source was not traced. The figures of the run of
+``make psrr`` on 85b52d7 are kept in ``doc/results/psrr.md``.
+
+.. figure:: psrr.png
+
+   Output over supply in the integrate phase at the five corners
+   (extracted).
 
 11 Application information
 ===========================

@@ -625,3 +625,31 @@ over the pull-ups and the vdd rail sits above them, 0.9 um higher. The OTA
 passes DRC, LVS and its rows at 1,143.2 um2 against 1,026 um2
 (``signoff run signoff/eupslew_ota.toml`` and ``signoff/eupslew_bias.toml``
 after ``make gds`` with the sizes of section 28).
+
+30 Power-down flip-flop of the clock generator
+==============================================
+
+The flip-flop that takes pd was first clocked by clk. At every exit from
+power-down it raced the request gate at the clk rise: at zero delay the
+Icarus bench saw request_b pulse high and phi_rst glitch at each exit (372
+failures). It is now clocked by the reset request (clk high or rst_n low),
+so sleep changes only once the reset phase is already requested. With
+rst_n falling while sleep is high, the clear arc races the request gate
+the other way. On the schematic at the five corners request_b rose by at
+most 11 mV and phi_rst stayed at vdd, and the flow holds rst_n to sleep
+above 0.15 ns against about 0.06 ns for the request gate at its fast
+corner. The Icarus bench then passed 48,539 checks with no failure
+(``make logic``), and the transistor bench that sweeps pd across clk found
+no phase cut, late or missing and no phi_rst glitch at any corner
+(``signoff sim signoff/eupslew.toml clkgen_pd`` at the five corners).
+
+The flip-flop costs the clock generator about 21 nA of leakage and 5 nA
+of clocking at ff_hot, where its bench gave 0.410 uA against the row's
+0.4 uA (0.381 uA before). Three savings were tried. A dlygate4sd2_1 in
+place of the phi_rst to phi_int delay cell saves 9 nA, but the flow then
+misses the 0.15 ns minimum of that path at its fast corner by 0.011 ns.
+A buf_1 in that place gave 0.384 uA on the schematic at ff_hot, with
+0.25 ns from phi_rst falling to phi_int rising, and the same minimum
+refuses it by design. A buf_1 in place of the buf_2 that drives phi_int
+saves only 5 nA. None meets the row without weakening a bound of the flow,
+so ``clkgen_current`` stands in the pending list.

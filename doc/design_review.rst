@@ -481,12 +481,13 @@ reading and concern the power-down and the stretch slope.
        output keeps the reset phase requested. It changes only while the
        reset phase is already requested, and after it falls a whole
        clk-high reset phase passes before the next integrate phase.
-     - Rows ``pd_phases_cut``, ``pd_phases_whole`` and ``pd_rst_glitches``
-       of the transistor bench ``clkgen_pd``, which sweeps pd's edges
-       across clk at the five corners on the extracted clock generator;
-       the Icarus bench for the order of events (row ``logic_bench``);
-       rows ``pd_supply``, ``pd_output`` and ``wake_up`` of the bench
-       ``powerdown``.
+     - Rows ``pd_phases_cut``, ``pd_phases_missing``, ``pd_phases_whole``,
+       ``pd_rst_glitches``, ``pd_held`` and ``pd_sleep_timing`` of the
+       transistor bench ``clkgen_pd``, which sweeps pd's edges across clk
+       in one transient at the five corners on the extracted clock
+       generator; the Icarus bench for the order of events (row
+       ``logic_bench``); rows ``pd_supply``, ``pd_output`` and ``wake_up``
+       of the bench ``powerdown``.
      - covered
    * - Q4
      - serious

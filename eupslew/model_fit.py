@@ -218,6 +218,16 @@ def fit_device(name, predict, data, start, lower, upper):
     result = least_squares(lambda values: relative_residual(predict(values), data), start,
                            bounds=(lower, upper), x_scale="jac", max_nfev=4000)
     share = residual_share(data, predict(result.x))
+
+    # The relative residual weighs the small currents of a sweep over decades.
+    # Where that leaves the largest error over the acceptance, the fit goes on
+    # from there on the error against the largest current, the measure that
+    # judges it.
+    if np.isfinite(share) and share > DEVICE_RESIDUAL:
+        scale = np.abs(data).max()
+        result = least_squares(lambda values: (predict(values) - data) / scale, result.x,
+                               bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+        share = residual_share(data, predict(result.x))
     if not np.isfinite(share) or share > DEVICE_RESIDUAL:
         raise ModelError(f"the {name} fit misses by {share * 100:.1f}% of its largest current")
     return result.x

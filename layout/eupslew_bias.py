@@ -181,12 +181,7 @@ sleep_b_x = (switch_v.active.right + switch_p.active.left) / 2
 drawing.box("GatPoly", switch_v.gates[0].left, gate_bar_y, switch_p.gates[0].right,
             gate_bar_y + BAR + 0.05)
 via("GatPoly", "Metal1", sleep_b_x, gate_bar_y + BAR / 2)
-contact_y = gate_bar_y + BAR / 2
-drawing.box("Metal1", sleep_b_x - 0.25, contact_y - 0.15, sleep_b_x + 0.25, contact_y + 0.15)
-
-# The pin drops to the channel, clear of the vcp track that passes under the contact
-sleep_b_y = vrep_y
-vertical("Metal1", sleep_b_x, sleep_b_y - 0.15, contact_y)
+sleep_b_y = gate_bar_y + BAR / 2
 drawing.box("Metal1", sleep_b_x - 0.25, sleep_b_y - 0.15, sleep_b_x + 0.25, sleep_b_y + 0.15)
 
 # iref: along the row on Metal2 to the reference's drain
@@ -199,8 +194,9 @@ vcn_drain = switch_n.strip_x(1)
 via("Metal1", "Metal2", vcn_drain, drain_y)
 vertical("Metal2", vcn_drain, drain_y - WIRE / 2, vcn_y + WIRE / 2)
 
-# vcp: on a Metal2 track above the channel back to its Metal1 track
-vcp_high_y = pmos_y - 0.6
+# vcp: on a Metal2 track under the vdd rail back to its Metal1 track, so the
+# channel under the sleep_b contact stays free for the pin's via
+vcp_high_y = vdd_y - RAIL / 2 - 0.45
 vcp_drop_x = (sink2.strip_x(1) + mp2.strip_x(1)) / 2
 extend(switch_p.strips[1], vcp_high_y)
 via("Metal1", "Metal2", switch_p.strip_x(1), vcp_high_y)

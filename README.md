@@ -9,6 +9,7 @@ The OTA is a recycling folded cascode with NMOS inputs. Its 3:1 PMOS recycling m
 ```
                  clk ──► eupslew_clkgen ──► phi_rst, phi_rst_b ─────────────┐
                rst_n ──►                ──► phi_int ──► ADC                 │
+                  pd ──►                ──► sleep, sleep_b to bias and OTA  │
                                                                             ▼
   excitation ─┤├ Csens 2 pF ──┬──────────── eupslew_fb ─────────────────┬──► out ──┤├ Cload 10 pF
   (timed from clk)            │  Cpar 1 pF  (Cf 1 pF, CMOS reset,       │
@@ -36,6 +37,8 @@ The top level `eupslew_csa` has the pins below.
 ## Operation
 
 The clock is 250 kHz with a 50% duty cycle. While clk is high the reset switch shorts out to in, and the output returns to the reset level (vcm plus the OTA offset and the switch pedestal). When clk falls the switch opens first, phi_int rises after the non-overlap gap, and the sensor driver raises the excitation by 0.2 V 50 ns after the clock edge, which injects 0.4 pC and steps the output down by 0.4 V. When clk rises phi_int falls first and the ADC samples. phi_rst rises at least 2 ns later at every corner, so the ADC's aperture delay, from the fall of phi_int at its pin to the opening of its sampling switch, must stay below 2 ns. The sensor driver must be timed from clk, never from phi_int, and must hold its level until the reset switch has closed. The benches return the excitation to zero 1 us after the clock rise. rst_n low holds the reset phase whatever clk does.
+
+pd high powers the amplifier down between bursts. The clock generator takes pd in a flip-flop clocked by the reset request, so pd is taken only at the start of a reset phase: an integrate phase in progress runs to its end, and after pd falls a whole reset phase passes before the next integrate phase. In power-down phi_rst is held high and phi_int low, the iref pin is pulled to vss, which turns off the tail and the bias generator, the gates of the OTA and the bias lines are parked at their rails and out is held at vss. A reference left on flows into vss through iref. rst_n low clears the power-down, as at start-up.
 
 ## Results
 
