@@ -112,8 +112,8 @@ in section 4.
      - 0
      - ns
    * - clk rising to sleep, power-down entry and exit
-     - 0.39
-     - 1.04
+     - 
+     - 10 (limit, row ``pd_sleep_timing``)
      - ns
    * - pd setup and hold against clk rising
      - none
@@ -137,15 +137,17 @@ generator's logic bench and flow for its routed timing.
 .. include:: results/characteristics.rst
 
 The row ``model_settle`` is not met at three corners (section 6), and the
-row stands in the pending list.
-The stretch rows gate nothing. The peak slopes miss the 4 V/us stretch
-(3.47 V/us falling at ss_hot), and the settling meets the 0.8 us stretch.
+clock generator's own row ``clkgen_current`` is missed at ff_hot by the
+power-down flip-flop (0.410 uA against 0.4 uA, section 7). Both stand in
+the pending list. The stretch rows gate nothing. The peak slopes meet the
+4 V/us stretch at every corner (4.39 V/us falling and 4.54 V/us rising,
+both at ss_hot), and the settling meets the 0.8 us stretch.
 
 5 Mismatch and crossings
 ========================
 
-The quiescent current under 20 fixed mismatch seeds stays at 39.8 uA at
-most (ff_hot), 1.26 times the typical nominal of 31.6 uA, against twice
+The quiescent current under 20 fixed mismatch seeds stays at 40.8 uA at
+most (ff_hot), 1.26 times the typical nominal of 32.5 uA, against twice
 the nominal (the run named in section 4). The step bench with 20 seeds at
 ff_hot, ss_hot and ss_cold gives the figures below (``make
 mismatch-step``, kept in ``doc/results/mismatch_step.md``). It ran on
@@ -188,6 +190,15 @@ reaches 11.3 mV at ss_cold_hv and 14.7 mV at ss_cold_cmax_rlow, above the
 10 mV of its stretch row, which holds at the five corners. The model is
 fitted at every crossing, and its settling lies 5.8 to 55.4 % from the
 transistors' there (worst at ss_cold_hv).
+
+The step bench alone was run again at the ten crossing points on the
+sizes for the stretch slope, with all four blocks extracted (``signoff sim
+flow/crossings.toml step`` on 4e29a1b). The peak slopes stay above
+4 V/us at every point, 4.16 V/us falling and 4.26 V/us rising at worst
+(ss_hot_cmax_rlow), the slowest settling is 451 ns (ff_hot_cmin_rhigh)
+and the largest integrate undershoot 8.6 mV (ss_cold_cmax_rlow). The
+mismatch run above and the other benches of the crossings were not run on
+these sizes.
 
 6 Behavioural model
 ===================
@@ -261,11 +272,11 @@ charges from 0.04 to 0.4 pC) and with the transistors (three charges).
 
 The model's steps lie within 0.02 % of the span of the transistors', and
 its charge gain is linear to 0.01 % of the span. Its settling meets the
-15 % of the row ``model_settle`` at ss_hot and ff_hot only. At tt it
-settles late, and at the cold corners early, because it undershoots by
-0.2 to 2.4 mV where the transistors undershoot by 5.7 to 8.0 mV (design
-notes, sections 21 and 22). The model must not be used for settling
-figures. The curve below shows the error of the 0.4 pC step in both views.
+15 % of the row ``model_settle`` at ss_hot and ff_hot only. It settles
+13 % late at tt and 70 to 80 % late at the cold corners, where the
+transistors slew all the way to the settled level and the model releases
+its boost early and comes in from 27 mV above it (design notes, sections
+21, 22 and 31). The model must not be used for settling figures. The curve below shows the error of the 0.4 pC step in both views.
 
 .. figure:: settle_error.png
 
@@ -322,6 +333,12 @@ listed below.
      - 19, 28.8 um by 22.68 um (653 um2)
      - 
 
+The flip-flop adds about 21 nA of leakage and 5 nA of clocking to the
+clock generator at ff_hot, so its supply current there is 0.410 uA
+against the row's 0.4 uA. The savings that were tried each weaken a bound
+of the flow or save too little (design notes, section 30), and the row
+stands in the pending list.
+
 8 Power-down
 ============
 
@@ -370,7 +387,7 @@ clk, one whole reset phase and the step's own settling.
 9 Layout and area
 =================
 
-eupslew_csa is a hard macro of 90.95 um by 73.56 um (6,690 um2, against
+eupslew_csa is a hard macro of 92.55 um by 76.06 um (7,039 um2, against
 0.01 mm2 in the specification). ``make gds`` builds its GDS from the
 scripts in ``layout/`` and writes a LEF abstract of it (outline, pins on
 their metal, every other metal shape as an obstruction); the xschem symbol
@@ -398,44 +415,51 @@ outline, and the pins lie on its edges as below (um, from the LEF).
    * - vdd
      - Metal5, a strap over the full height
      - bottom
-     - 85.95 to 87.95
+     - 87.55 to 89.55
      - 0 to 1.0
    * - vss
      - Metal5, a strap over the full height
      - bottom
-     - 88.95 to 90.95
+     - 90.55 to 92.55
      - 0 to 1.0
    * - out
      - Metal2
      - right
-     - 89.95 to 90.95
+     - 91.55 to 92.55
      - 22.925 to 23.225
    * - clk
      - Metal2
      - top
      - 4.70 to 4.90
-     - 72.555 to 73.555
+     - 75.055 to 76.055
    * - rst_n
      - Metal2
      - top
      - 8.54 to 8.74
-     - 72.555 to 73.555
+     - 75.055 to 76.055
+   * - pd
+     - Metal2
+     - top
+     - 12.38 to 12.58
+     - 75.055 to 76.055
    * - phi_int
      - Metal2
      - top
      - 20.06 to 20.26
-     - 72.555 to 73.555
+     - 75.055 to 76.055
    * - iref
      - Metal3
      - top
      - 39.11 to 39.41
-     - 72.555 to 73.555
+     - 75.055 to 76.055
 
 The feedback block sits at the lower left with its inn pin level with the
 OTA's, so that in crosses the gap between them as one straight Metal2 wire
 with no other net over it. The bias generator sits over the OTA, across a
-channel that holds the four bias lines and out two tracks away from them,
-and the clock generator over the feedback block. vdd and vss are Metal5
+channel that holds the four bias lines, sleep and sleep_b, and out two
+tracks away from them, and the clock generator over the feedback block.
+sleep and sleep_b drop from the clock generator onto their channel tracks
+and reach the OTA round its right edge. vdd and vss are Metal5
 straps along the right edge and over the top, joined to every block's
 Metal1 rails.
 
@@ -449,7 +473,10 @@ and the reset switch's dummies share its inn diffusion. The clock
 generator is the routed GDS of the flow, four rows on a die of 28.8 um by
 22.68 um with Metal1 rails and a Metal4 strap for each supply. Every block
 and the macro pass the kit's DRC and LVS in their own configurations, and
-the capacitor counts are those of the extracted netlists of the same run.
+the capacitor counts are those of the extracted netlists of ``make gds`` on
+commit 4e29a1b. The power-down switches sit at the right end of the bias
+generator's rows, and in the OTA the y1 and out pull-downs under its vss
+rail and the g3 and g4 pull-ups over the PMOS cascodes.
 
 .. list-table::
    :header-rows: 1
@@ -458,20 +485,20 @@ the capacitor counts are those of the extracted netlists of the same run.
      - Area
      - Extracted capacitors
    * - eupslew_ota
-     - 1026 um2 (44.0 um by 23.3 um)
-     - 119
+     - 1143 um2 (43.65 um by 26.19 um)
+     - 133
    * - eupslew_bias
-     - 302 um2
-     - 27
+     - 325 um2 (29.48 um by 11.02 um)
+     - 39
    * - eupslew_fb
      - 1044 um2 (34.5 um by 30.27 um)
      - 15
    * - eupslew_clkgen
      - 653 um2 (28.8 um by 22.68 um)
-     - 678
+     - 784
    * - eupslew_csa, the macro
-     - 6690 um2 (90.95 um by 73.56 um), against 0.01 mm2
-     - 836
+     - 7039 um2 (92.55 um by 76.06 um), against 0.01 mm2
+     - 973
 
 .. figure:: layout_eupslew_csa.png
 

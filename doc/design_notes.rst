@@ -600,6 +600,15 @@ only on the range bench, where it puts the floor at 0.30 to 0.45 V. The
 fault ``replica_like_m3b`` still fails ``boost_mirror`` (0.92 at ss_hot).
 Both fault patches were rewritten on the new lines of the bias generator.
 
+With the power-down switches added, the whole configuration gave 4.39 V/us
+falling and 4.54 V/us rising at worst (ss_hot), 41.7 uW at tt and 528 ns
+of settling at ss_hot (``signoff run signoff/eupslew.toml`` on 4e29a1b),
+and the step bench at the ten crossing points gave 4.16 V/us and
+4.26 V/us at worst, both at ss_hot_cmax_rlow (``signoff sim
+flow/crossings.toml step`` on 4e29a1b). The low end of the step over the
+MIM tolerance came to 361.88 mV in that run, 0.04 mV under 361.92 mV on
+c919869, at the transient's relative tolerance of 1e-4 of the step.
+
 29 Power-down switches in the bias generator and the OTA
 ========================================================
 
@@ -653,3 +662,61 @@ A buf_1 in that place gave 0.384 uA on the schematic at ff_hot, with
 refuses it by design. A buf_1 in place of the buf_2 that drives phi_int
 saves only 5 nA. None meets the row without weakening a bound of the flow,
 so ``clkgen_current`` stands in the pending list.
+
+31 Model with the power-down switches and the slope sizes
+=========================================================
+
+The model was refitted at the five corners with the power-down switches on
+the mirror gates and the sizes of section 28 (``signoff run
+signoff/eupslew.toml`` on 4e29a1b). The first run, on 85b52d7, stopped at
+ff_cold: the PMOS cascode's fit missed by 5.1 % of its largest current
+against the 5 % acceptance. The fit weighs each current by itself, which
+suits a sweep over decades, and the misfit lay at the largest currents of
+the 14 um cascode. Starting from other thresholds and slope factors gave
+the same 5.1 %. Where the relative fit misses the acceptance, the fit now
+goes on from its result on the error against the largest current, the
+measure that judges it, which gives 3.7 % there; the fits that met the
+acceptance at first are left as they were.
+
+The model's 1 mV settling against the extracted transistors is listed
+below against the run of c919869 (percent, model against transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c919869
+     - 4e29a1b
+     - Settling, model / transistors (ns)
+   * - tt
+     - 25.4
+     - 13.5
+     - 387 / 341
+   * - ss_cold
+     - 22.4
+     - 69.7
+     - 323 / 191
+   * - ss_hot
+     - 5.4
+     - 4.3
+     - 505 / 528
+   * - ff_cold
+     - 53.7
+     - 80.3
+     - 321 / 178
+   * - ff_hot
+     - 9.4
+     - 7.9
+     - 403 / 373
+
+At the cold corners the shorter mirrors of section 28 no longer hold the
+boost late, and the transistors slew all the way and settle within
+about 190 ns. The model releases its boost earlier: 100 ns after the
+excitation edge it still lies 27 mV above the settled level and comes in
+with a time constant of about 70 ns (ff_cold), so it settles about 140 ns
+after the transistors. The error is therefore worse at ss_cold and
+ff_cold, which the stretch work was meant to avoid, and better at the
+other three corners. The model's step, its nonlinearity and its checks
+against the transistors (transfer within 9.9 %, AC within 6.3 %, step
+current within 5.2 % at the worst corners) still pass. No attempt was
+made on the model's release in this work.

@@ -497,7 +497,9 @@ reading and concern the power-down and the stretch slope.
      - The model, refitted with the power-down switches on the mirror
        gates, meets model_settle or, where that row stands pending, its
        settle error gets no worse at any corner.
-     - Row ``model_settle`` of the run named in the datasheet, against the
-       figures of the run before the power-down (design notes, section
-       29).
-     - covered
+     - Row ``model_settle`` of ``signoff run signoff/eupslew.toml`` on
+       4e29a1b against the run of c919869 (design notes, section 31). The
+       error is smaller at tt, ss_hot and ff_hot and larger at ss_cold
+       (22.4 % to 69.7 %) and ff_cold (53.7 % to 80.3 %), so the condition
+       is not met at the cold corners.
+     - open
