@@ -12,8 +12,7 @@ import numpy as np
 
 from eupslew import model
 from eupslew.measure import (MeasureError, checked_cycles, find_edges, measuring,
-                             microseconds, step_levels, window)
-from eupslew.powerdown import powerdown_figures
+                             microseconds, powerdown_figures, step_levels, window)
 from eupslew.raw import RawError, read_raw
 
 USAGE = "usage: python3 -m eupslew.datasheet SPEC_FOLDER DOC_FOLDER RUN_NAME"
@@ -36,11 +35,11 @@ class DatasheetError(Exception):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figure(width=6.4, height=3.4):
+def figure(width=6.4, height=3.4, **layout):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    return pyplot.subplots(figsize=(width, height), dpi=100)
+    return pyplot.subplots(figsize=(width, height), dpi=100, **layout)
 
 
 def save(fig, path, source, run, software="python3 -m eupslew.datasheet"):
@@ -82,11 +81,8 @@ def powerdown_plot(spec, path, run):
     """Clock, pd, phases and output through a power-down at tt."""
     plot = read_raw(spec / "powerdown" / "tt" / "powerdown.raw")
     time = plot.time * 1e6
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-    fig, (logic, output) = pyplot.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True,
-                                           gridspec_kw={"height_ratios": [3, 2]})
+    fig, (logic, output) = figure(6.4, 4.4, nrows=2, sharex=True,
+                                  gridspec_kw={"height_ratios": [3, 2]})
     supply = float(np.median(plot.vector("v(vdd)")))
     for offset, name, label in ((3, "v(clk)", "clk"), (2, "v(pd)", "pd"),
                                 (1, "phi_rst", "phi_rst"), (0, "v(phi_int)", "phi_int")):

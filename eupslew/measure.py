@@ -12,7 +12,8 @@ from eupslew.raw import RawError, read_raw
 
 USAGE = ("usage: python3 -m eupslew.measure step STEP.raw"
          " | startup RAMP.raw REFERENCE.raw | range RANGE.raw"
-         " | application APPLICATION.raw | power_down POWER_DOWN.raw")
+         " | application APPLICATION.raw | clkgen_pd CLKGEN_PD.raw"
+         " | powerdown POWERDOWN.raw")
 
 # ------------------------------------------------------------------------------
 # Measurement rules
@@ -37,6 +38,9 @@ PD_WINDOW      = 10e-9     # after a clk or rst_n edge, in which the edges it ca
 PD_GUARD       = 20e-9     # after sleep rises, for the phases to settle at the entry
 HIGH_BAND      = 0.9
 LOW_BAND       = 0.1
+
+# Power-down bench of the amplifier
+STEP_MATCH     = 1e-3      # a wake-up step against the step before power-down
 PD_SIGNALS     = ("clk", "rst_n", "phi_rst", "phi_rst_b", "phi_int", "phi_int_b",
                   "sleep", "sleep_b")
 
@@ -507,7 +511,7 @@ def application_cycle(time, out, cycle):
 
 
 # ------------------------------------------------------------------------------
-# Power-down figures
+# Clock generator power-down figures
 # ------------------------------------------------------------------------------
 
 @dataclass
@@ -556,13 +560,13 @@ def high_windows(time, rises, falls):
     return windows
 
 
-def power_down_figures(plot):
+def clkgen_pd_figures(plot):
     """Figures of the clock generator's power-down bench as a dict of name to count."""
     with measuring(plot):
-        return measure_power_down(plot)
+        return measure_clkgen_pd(plot)
 
 
-def measure_power_down(plot):
+def measure_clkgen_pd(plot):
     time = plot.time
     supply = supply_level(plot)
     levels = {name: plot.vector(f"v({name})") for name in PD_SIGNALS}
@@ -652,6 +656,82 @@ def measure_power_down(plot):
 
 
 # ------------------------------------------------------------------------------
+# Amplifier power-down figures
+# ------------------------------------------------------------------------------
+
+def pd_edges(plot, supply):
+    """The one rising and the one falling edge of pd."""
+    rising, falling = crossings(plot.time, plot.vector("v(pd)"), 0.5 * supply,
+                                HYSTERESIS * supply)
+    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0]:
+        raise MeasureError(f"pd must rise once and then fall once, found {len(rising)} "
+                           f"rising and {len(falling)} falling edges")
+    return float(rising[0]), float(falling[0])
+
+
+def held_window(plot, supply, pd_rise, pd_fall):
+    """The last whole clock period before pd falls, a whole period after pd rises."""
+    rises, _ = crossings(plot.time, plot.vector("v(clk)"), 0.5 * supply, HYSTERESIS * supply)
+    inside = rises[(rises > pd_rise) & (rises <= pd_fall)]
+    if len(inside) < 3:
+        raise MeasureError(f"pd is high for {len(inside)} clock rising edges, need 3, so "
+                           f"that one whole period is measured after the entry")
+    return float(inside[-2]), float(inside[-1])
+
+
+def wake_up(time, out, cycles, pd_rise, pd_fall):
+    """The step before power-down and the first good one after it, with its settling instant."""
+    before = [cycle for cycle in cycles if cycle.int_fall < pd_rise]
+    if not before:
+        raise MeasureError("no whole integrate phase ends before pd rises")
+    level, settled = step_levels(time, out, before[-1])
+    steady = level - settled
+
+    after = [cycle for cycle in cycles if cycle.int_rise > pd_fall]
+    for count, cycle in enumerate(after, start=1):
+        level, settled = step_levels(time, out, cycle)
+        try:
+            settle = settle_time(time, out, cycle.excitation, cycle.int_fall, settled,
+                                 f"integrate phase at {microseconds(cycle.int_rise)}")
+        except MeasureError:
+            continue
+        if abs(level - settled - steady) <= STEP_MATCH:
+            return steady, level - settled, count, cycle.excitation + settle - pd_fall
+    raise MeasureError(f"none of the {len(after)} integrate phases after pd falls settles "
+                       f"to {STEP_MATCH * 1e3:g} mV of the step before power-down")
+
+
+def powerdown_figures(plot):
+    """Figures of the power-down bench as a dict of name to value."""
+    with measuring(plot):
+        edges = find_edges(plot)
+        time = plot.time
+        out = plot.vector("v(out)")
+        pd_rise, pd_fall = pd_edges(plot, edges.supply)
+        start, stop = held_window(plot, edges.supply, pd_rise, pd_fall)
+
+        what = "power-down window"
+        supply = window_mean(time, -plot.vector("i(vsup)"), start, stop, what)
+        reference = window_mean(time, -plot.vector("i(vrefsup)"), start, stop, what)
+        out_level = float(np.abs(window(time, out, start, stop, what)[1]).max())
+        phases = [moment for moment in np.concatenate((edges.int_rise, edges.rst_fall))
+                  if start <= moment <= stop]
+        if phases:
+            raise MeasureError(f"phi_int rises or phi_rst falls at {microseconds(phases[0])} "
+                               f"while the amplifier is powered down")
+
+        steady, first, count, wake = wake_up(time, out, find_cycles(edges), pd_rise, pd_fall)
+        return {
+            "pd_supply_ua":    1e6 * supply,
+            "pd_reference_ua": 1e6 * reference,
+            "pd_out_mv":       1e3 * out_level,
+            "wake_us":         1e6 * wake,
+            "wake_cycles":     count,
+            "wake_step_error_mv": 1e3 * (first - steady),
+        }
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -685,9 +765,10 @@ def main(argv=None):
             for name, value in application_figures(read_raw(args[1])).items():
                 values = value if isinstance(value, list) else [value]
                 lines.extend(format_figure(name, single) for single in values)
-        elif len(args) == 2 and args[0] == "power_down":
-            figures = power_down_figures(read_raw(args[1]))
-            lines = [format_figure(name, value) for name, value in figures.items()]
+        elif len(args) == 2 and args[0] in ("clkgen_pd", "powerdown"):
+            measure = clkgen_pd_figures if args[0] == "clkgen_pd" else powerdown_figures
+            lines = [format_figure(name, value)
+                     for name, value in measure(read_raw(args[1])).items()]
         elif len(args) == 3 and args[0] == "startup":
             error = startup_figure(read_raw(args[1]), read_raw(args[2]))
             lines = [format_figure("first_step_error_mv", error)]

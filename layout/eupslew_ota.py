@@ -397,13 +397,14 @@ pull_down = Island("nmos", x, SWITCH_Y, "xmsy", ["y1", "vss", "out"], ["sleep", 
 extend_strips([pull_down], "vss", VSS_TOP / 2)
 sleep_bus = gate_bus([pull_down], "sleep", -1, reach=[WIDTH - 0.15])
 
+riser_y = pull_down.bottom + pull_down.finger / 2
 y1_riser = pull_down.strips_on("y1")[0]
-via(y1_riser, pull_down.bottom + pull_down.finger / 2, "Metal1", "Metal3")
-wire("Metal3", y1_riser, pull_down.bottom + pull_down.finger / 2, y1_riser, Y1_LOW_Y)
+via(y1_riser, riser_y, "Metal1", "Metal3")
+wire("Metal3", y1_riser, riser_y, y1_riser, Y1_LOW_Y)
 via(y1_riser, Y1_LOW_Y, "Metal2", "Metal3")
 
-via(out_low, pull_down.bottom + pull_down.finger / 2, "Metal1", "Metal3")
-wire("Metal3", out_low, pull_down.bottom + pull_down.finger / 2, out_low, TAIL_Y)
+via(out_low, riser_y, "Metal1", "Metal3")
+wire("Metal3", out_low, riser_y, out_low, TAIL_Y)
 
 # The g3 and g4 pull-ups reach the mirror gates on Metal2 tracks over the
 # mirrors and the gates' own risers.

@@ -10,7 +10,7 @@ import pytest
 from conftest import figures, run_measure
 from eupslew.measure import (MeasureError, RISE_BLANKING, checked_cycles, cycle_figures,
                              find_edges, high_windows, initial_level, peak_slope,
-                             power_down_figures, startup_figure, step_figures, window_mean)
+                             clkgen_pd_figures, startup_figure, step_figures, window_mean)
 from eupslew.raw import RawError, read_raw
 from synthetic import (EXC_DELAY, FEEDTHROUGH, GAP, RANGE_CEILING, RANGE_FLOOR,
                        RST_FALL_DELAY, SUPPLY_CURRENT, V_RESET, VDD, Cycle, PowerDown,
@@ -513,7 +513,7 @@ PD_CLEAN = {"phases_cut": 0, "phases_missing": 0, "rst_glitches": 0, "held_fault
 def power_down(tmp_path, run=None, binary=True, **options):
     vectors, expected = power_down_bench(run, **options)
     path = write_raw(tmp_path / "clkgen_pd.raw", vectors, binary)
-    return power_down_figures(read_raw(path)), expected
+    return clkgen_pd_figures(read_raw(path)), expected
 
 
 @pytest.mark.parametrize("binary", [True, False])
@@ -574,12 +574,12 @@ def test_power_down_stopped_clock_fails(tmp_path):
     vectors, _ = power_down_bench()
     vectors["clk"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError, match="the clock did not run"):
-        power_down_figures(read_raw(write_raw(tmp_path / "stopped.raw", vectors)))
+        clkgen_pd_figures(read_raw(write_raw(tmp_path / "stopped.raw", vectors)))
 
 
 def test_cli_power_down_prints_every_count(tmp_path):
     vectors, _ = power_down_bench()
-    run = run_measure("power_down", write_raw(tmp_path / "clkgen_pd.raw", vectors))
+    run = run_measure("clkgen_pd", write_raw(tmp_path / "clkgen_pd.raw", vectors))
     assert run.returncode == 0, run.stderr
     assert run.stdout.splitlines() == [
         "phases_whole = 8", "phases_cut = 0", "phases_missing = 0", "rst_glitches = 0",
@@ -610,7 +610,7 @@ def broken_power_down(tmp_path):
                                   "missing file"])
 def test_cli_power_down_fails_cleanly(tmp_path, case):
     path, message = broken_power_down(tmp_path)[case]
-    run = run_measure("power_down", path)
+    run = run_measure("clkgen_pd", path)
     assert run.returncode == 1
     assert run.stdout == ""
     lines = run.stderr.strip().splitlines()

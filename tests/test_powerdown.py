@@ -5,8 +5,7 @@
 import numpy as np
 import pytest
 
-from eupslew.measure import MeasureError
-from eupslew.powerdown import main, powerdown_figures
+from eupslew.measure import MeasureError, main, powerdown_figures
 from eupslew.raw import RawError, read_raw
 from synthetic import PERIOD, VDD, Cycle, pulses, step_bench, timeline, write_raw
 
@@ -110,13 +109,13 @@ def test_truncated_raw_file_fails(tmp_path):
     path.write_bytes(content[:len(content) // 2 + 3])
     with pytest.raises(RawError):
         read_raw(path)
-    assert main([str(path)]) == 1
+    assert main(["powerdown", str(path)]) == 1
 
 
 def test_command_prints_every_figure(tmp_path, capsys):
     vectors, _ = powerdown_bench()
     path = write_raw(tmp_path / "powerdown.raw", vectors, False)
-    assert main([str(path)]) == 0
+    assert main(["powerdown", str(path)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["pd_supply_ua", "pd_reference_ua", "pd_out_mv", "wake_us",
                      "wake_cycles", "wake_step_error_mv"]
