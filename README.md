@@ -134,7 +134,7 @@ The tests (the layout and the macro from their scripts, the model compiled by Op
 | `rtl/`, `tb/` | the clock generator's SystemVerilog netlist and its self-checking Icarus testbench |
 | `layout/` | KLayout scripts of the drawn blocks and of the macro, their shared helpers, the LEF writer, the rule script and the picture generator |
 | `xschem/` | the macro's symbol, a testbench that the tests netlist in batch and run at tt, and its xschemrc |
-| `eupslew/` | the raw file reader, the measurement of the step, start-up, range and both power-down benches (`measure.py`), the model's equations and fit (`model_fit.py`) and the model bench (`model.py`), the coupling figure of an extracted netlist, the generator of the top-level wire loads (`wires.py`), the datasheet's plots and table, and the supply rejection plot (`psrr.py`) |
+| `eupslew/` | the raw file reader, the measurement of the step, start-up, range and both power-down benches (`measure.py`), the model's equations and fit (`model_fit.py`) and the model bench (`model.py`), the sampler, linearity, spectrum and speed measures of the model's long records (`records.py`), the coupling figure of an extracted netlist, the generator of the top-level wire loads (`wires.py`), the datasheet's plots and table, and the supply rejection plot (`psrr.py`) |
 | `tests/` | pytest suite of the measurements, the model fit, the wire loads, the datasheet table, the rule script and the xschem testbench, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the amplifier and of each drawn block, the locked limits and the pending list |
 | `flow/` | the clock generator's ORFS configuration (floorplan, supply grid and pin places), SDC and flow script, the mismatch, crossing and application configurations of the step bench, the configuration of the supply rejection bench and the crossing table's generator |

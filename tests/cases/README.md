@@ -13,3 +13,5 @@ The model fit is tested on characterisations of the compiled model itself with k
 `psrr_curves.sp` writes an AC plot in the form of the psrr bench, with two supply gains that are known low-passes: 0.025 with a pole at 200 kHz as `supply_gain_high` and 0.02 with a pole at 1 MHz as `supply_gain_low`, so the worse of the two changes sides near 155 kHz. The tests run it, check the worse curve against the analytic one, draw the plot of five corners from copies of it, and must fail on a missing corner and on a file without `supply_gain_high`. No raw file is committed.
 
 The clock generator's power-down bench is tested on waveforms that `tests/synthetic.py` draws from a list of power-downs, each entered and left at a clk rise: a 200 ns clock, sleep and sleep_b, and phases that follow clk with fixed lags. Faults are drawn into them one at a time: an integrate phase that ends mid-phase, one that starts 30 ns late, one left out, one that runs in power-down, a 1 ns dip of phi_rst to half the supply in power-down, in a reset phase and as rst_n falls, and sleep edges 12 ns to 40 ns late. rst_n falling in power-down must read clean. A truncated binary copy, an ASCII copy with one garbled value, a copy without sleep_b and a missing file must make `python3 -m eupslew.measure clkgen_pd` fail. No raw file is committed.
+
+The long-record measures of `eupslew/records.py` are tested on records drawn in the test. The step waveforms of `tests/synthetic.py` carry steps of 0.1 V, 0.25 V and 0.4 V, and a ramp of five charges from zero has its excitation removed, so the cycles must be found on phi_int alone. An output that rises at 0.1 V/us under phi_int edges lying between the points of a 0.3 ns grid checks the interpolation at the crossings. The phase is also inverted (phi_int_b in place of phi_int), started inside the hysteresis band and cut off by the run end, and the record is cut inside its data in both raw formats and halved into a shorter whole file. The least-squares line of a parabolic bow is derived in the test for 3, 5, 9 and 65 equally spaced charges. The spectra are coherent sines on a DC offset with harmonics at known levels, two of which fold in 64 samples. The speed helper runs two short Python children side by side, one of which spends its CPU time in a second thread. No raw file is committed.
