@@ -15,6 +15,9 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 JOBS    ?= $(shell nproc)
+comma   := ,
+space   := $(empty) $(empty)
+GRID    := $(subst $(space),$(comma),$(foreach supply,1v08 1v14 1v20 1v26 1v32,$(foreach temp,m20 10 27 50 85,tt_$(supply)_$(temp)c))),$(CORNERS)
 
 .PHONY: all model gds plots datasheet logic flow typical corners boost crossings unit signoff test mismatch-step clean
 
@@ -164,6 +167,18 @@ crossings: gds model
 	done
 	$(PYTHON) flow/crossings_table.py build/crossings "$(CROSSING_BENCHES)" "$(CROSSINGS)" \
 	  > doc/results/crossings.md
+
+# model bench at 25 points of supply and temperature at typical and at the
+# five corners, kept out of CI, with the record of each fit in doc/results
+# (failures too)
+.PHONY: model-grid
+model-grid: gds model
+	rm -rf build/model-grid
+	mkdir -p doc/results build/model-grid
+	$(SIGNOFF) sim flow/model_grid.toml model --corner $(GRID) --samples 0 -j $(JOBS) \
+	  --out build/model-grid > build/model-grid.log 2>&1; echo $$? > build/model-grid/status
+	$(PYTHON) flow/model_grid_table.py build/model-grid $(GRID) "$(RUN)" \
+	  > doc/results/model_grid.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

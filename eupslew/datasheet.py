@@ -371,7 +371,8 @@ FIT_COLUMNS = [("fit_itail_ua", "itail (uA)"), ("fit_n_pair", "n of the pair"),
                ("fit_dibl_pair_mv_per_v", "DIBL (mV/V)"), ("fit_cgate_ff", "cgate (fF)"),
                ("fit_cgate_on_ff", "cgate_on (fF)"), ("fit_cgate_triode_ff", "cgate_triode (fF)"),
                ("fit_crep_source_ff", "crep_source (fF)"), ("fit_cfold_ff", "cfold (fF)"),
-               ("fit_cnmirror_ff", "cnmirror (fF)"), ("fit_gout_ns", "gout (nS)")]
+               ("fit_cnmirror_ff", "cnmirror (fF)"), ("fit_gout_low_ns", "gout at 0.25 V (nS)"),
+               ("fit_gout_high_ns", "gout at 0.85 V (nS)")]
 
 # Model against transistors, as pairs of printed figures
 ACCURACY_COLUMNS = [("step", "step_model_mv", "step_transistor_mv", "{:.2f}", "mV"),

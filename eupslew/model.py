@@ -2,10 +2,12 @@
 # model.py  OTA model bench: characterisation, fit, check and amplifier runs
 # ==============================================================================
 
+import json
 import os
 import re
 import subprocess
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +17,7 @@ from eupslew.measure import (MeasureError, checked_cycles, cycle_figures, find_e
 from eupslew.model_fit import (AC_LEVEL, AC_RESIDUAL, BIAS_NETS, CHECK_BAND, EDGE,
                                GATE_HEADROOM, GATE_LOWEST, GATE_OFF, INNER_NETS, RANGE_MARGIN,
                                STEP_HOLD, STEP_INPUTS, STEP_RESIDUAL, TRANSFER_LEVELS,
-                               TRANSFER_REACH, TRANSFER_RESIDUAL, ModelError, fit_folder,
+                               TRANSFER_REACH, TRANSFER_RESIDUAL, ModelError, checked_bounds, fit_folder,
                                held_levels, rest_levels, sweep)
 from eupslew.raw import RawError, read_raw
 
@@ -215,8 +217,26 @@ def characterise(folder, header, netlist, vdd, vcm, parameters=None):
 def check_model(transistors, model):
     """Transfer, transconductance and step current of the model against the transistors.
 
-    Both folders hold a free characterisation run. Returns the residuals as shares.
+    Both folders hold a free characterisation run. Returns the residuals in %, and fails
+    on the first that misses its limit.
     """
+    figures = model_residuals(transistors, model)
+    check_residuals(figures)
+    return figures
+
+
+def check_residuals(figures):
+    for name, figure, limit in (("transfer curves", "check_transfer_pct", TRANSFER_RESIDUAL),
+                                ("transconductance", "check_ac_pct", AC_RESIDUAL),
+                                ("step current", "check_steps_pct", STEP_RESIDUAL)):
+        share = figures[figure] / 100
+        if not share <= limit:
+            raise ModelError(f"the fitted model misses the transistors' {name} by "
+                             f"{share * 100:.1f}% (at most {limit * 100:.0f}%)")
+
+
+def model_residuals(transistors, model):
+    """The residuals of the check, in %."""
     transfer = 0.0
     for index in range(len(TRANSFER_LEVELS)):
         _, measured = sweep(transistors / f"transfer_{index}.raw", "vout#branch")
@@ -236,15 +256,8 @@ def check_model(transistors, model):
     model_current = np.interp(time, modelled_steps.time, modelled_steps.vector("vout#branch"))
     steps = float(np.sqrt(np.mean((model_current - current) ** 2)) / np.abs(current).max())
 
-    figures = {"check_transfer_pct": 100 * transfer, "check_ac_pct": 100 * ac,
-               "check_steps_pct": 100 * steps}
-    for name, share, limit in (("transfer curves", transfer, TRANSFER_RESIDUAL),
-                               ("transconductance", ac, AC_RESIDUAL),
-                               ("step current", steps, STEP_RESIDUAL)):
-        if not share <= limit:
-            raise ModelError(f"the fitted model misses the transistors' {name} by "
-                             f"{share * 100:.1f}% (at most {limit * 100:.0f}%)")
-    return figures
+    return {"check_transfer_pct": 100 * transfer, "check_ac_pct": 100 * ac,
+            "check_steps_pct": 100 * steps}
 
 
 # ------------------------------------------------------------------------------
@@ -384,7 +397,8 @@ PARAMETER_UNITS = {"itail": ("itail_ua", 1e6), "n_pair": ("n_pair", 1.0),
                    "cgate_triode": ("cgate_triode_ff", 1e15),
                    "crep_source": ("crep_source_ff", 1e15), "cfold": ("cfold_ff", 1e15),
                    "cnmirror": ("cnmirror_ff", 1e15), "cin": ("cin_ff", 1e15),
-                   "cout": ("cout_ff", 1e15), "gout": ("gout_ns", 1e9)}
+                   "cout": ("cout_ff", 1e15), "gout_low": ("gout_low_ns", 1e9),
+                   "gout_high": ("gout_high_ns", 1e9)}
 
 
 # ------------------------------------------------------------------------------
@@ -404,11 +418,17 @@ def simulate(folder, deck_name, text):
     run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
                          text=True)
     (folder / (Path(deck_name).stem + ".log")).write_text(run.stdout + run.stderr)
+    for line in (run.stdout + run.stderr).splitlines():
+        # ngspice names a model parameter outside its from range and carries on
+        # with the rest of the script
+        if "out of bounds" in line.lower():
+            raise ModelError(f"ngspice found a parameter out of its range on "
+                             f"{folder / deck_name}: {line.strip()}")
     if run.returncode != 0:
         raise ModelError(f"ngspice failed on {folder / deck_name} (exit {run.returncode}); "
                          f"see {Path(deck_name).stem}.log")
     for line in (run.stdout + run.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
+        if re.search(r"\berrors?\b", line, re.I) and "no error" not in line.lower():
             raise ModelError(f"ngspice reported an error on {folder / deck_name}: {line.strip()}")
 
 
@@ -421,15 +441,40 @@ def run_bench():
     temperature = float(environment("SIGNOFF_TEMP"))
     csens = float(environment("SIGNOFF_CSENS"))
     fclk = float(environment("SIGNOFF_FCLK"))
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd,
+              "temperature": temperature, "fitted": False, "check_passed": False,
+              "message": "", "at_bound": [], "figures": {}}
+    try:
+        return fit_and_compare(folder, header, netlist, vdd, vcm, temperature, csens, fclk,
+                               record)
+    except (ModelError, MeasureError, RawError) as error:
+        record["message"] = record["message"] or str(error)
+        raise
+    finally:
+        (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    # Fit at this corner, then the same runs on the fitted model
+
+def fit_and_compare(folder, header, netlist, vdd, vcm, temperature, csens, fclk, record):
+    """Fit at this corner, check the fit, and run both views of the amplifier.
+
+    A model that misses its check still runs the amplifier, so that its settling
+    is on record, and fails at the end.
+    """
     characterisation = folder / "characterisation"
     characterise(characterisation, header, netlist, vdd, vcm)
     parameters = fit_folder(characterisation, vdd, vcm, temperature)
     (folder / "ota_fit.model").write_text(parameters.card() + "\n")
+    record.update(fitted=True, parameters=asdict(parameters),
+                  at_bound=checked_bounds(parameters))
     check = folder / "check"
     simulate(check, "free.sp", free_deck(header, netlist, vdd, vcm, parameters))
-    checked = check_model(characterisation, check)
+    residuals = model_residuals(characterisation, check)
+    record["figures"].update(residuals)
+    try:
+        check_residuals(residuals)
+        record["check_passed"] = True
+    except ModelError as error:
+        record["message"] = str(error)
 
     # Both views of the amplifier
     model_charges, transistor_charges = (coulombs(MODEL_CHARGES_FC),
@@ -440,9 +485,13 @@ def run_bench():
                                                       transistor_charges, csens, fclk))
     figures = bench_figures(cycles_of(folder / "model.raw", model_charges),
                             cycles_of(folder / "transistors.raw", transistor_charges))
-    figures.update(checked)
+    figures.update(residuals)
+    figures["fit_at_bound"] = len(record["at_bound"])
     for name, (figure, scale) in PARAMETER_UNITS.items():
         figures[f"fit_{figure}"] = scale * getattr(parameters, name)
+    record["figures"] = figures
+    if not record["check_passed"]:
+        raise ModelError(record["message"])
     return figures
 
 

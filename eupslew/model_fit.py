@@ -84,9 +84,11 @@ class Parameters:
     gdrive_source: float
     gdrive_sink:  float
     vmid:         float
+    vout_low:     float
+    vout_high:    float
     imid:         float
-    gout:         float
-    gout_slope:   float
+    gout_low:     float
+    gout_high:    float
     gfloor:       float
     vfloor:       float
     sfloor:       float
@@ -122,6 +124,88 @@ class Parameters:
         values = " ".join(f"{field.name}={getattr(self, field.name):.7g}"
                           for field in fields(self))
         return f".model {name} eupslew_ota_va {values}"
+
+
+# ------------------------------------------------------------------------------
+# Physical ranges, as the from ranges of model/eupslew_ota.va
+# ------------------------------------------------------------------------------
+
+SPECIFIC   = (1e-12, 1e-2)      # A
+THRESHOLD  = (-1.0, 1.5)        # V, from the bulk
+SLOPE      = (1.0, 3.0)
+LEVEL      = (0.0, 1.4)         # V, a node level inside the supply
+KNEE       = (-0.5, 2.0)        # V
+SCALE      = (5e-3, 0.5)        # V
+STEP_SCALE = (0.02, 0.3)        # V
+STEP_AT    = (-1.5, 1.5)        # V, a voltage difference
+CAPACITOR  = (0.0, 1e-11)       # F
+NODE       = (1e-18, 1e-11)     # F, a node that the transient needs charged
+CONDUCTOR  = (0.0, 1e-4)        # S
+KNEE_SLOPE = (0.0, 1e-3)        # S
+
+PARAMETER_BOUNDS = {
+    "is_pair": SPECIFIC,         "vt_pair": THRESHOLD,        "n_pair": SLOPE,
+    "voffset": (-0.05, 0.05),    "dibl_pair": (0.0, 0.5),
+    "itail": (1e-7, 1e-4),       "gtail": CONDUCTOR,          "vtail_rest": LEVEL,
+    "is_input": SPECIFIC,        "vt_input": THRESHOLD,       "n_input": SLOPE,
+    "is_stackcas": SPECIFIC,     "vt_stackcas": THRESHOLD,    "n_stackcas": SLOPE,
+    "is_mirror": SPECIFIC,       "vt_mirror": THRESHOLD,      "n_mirror": SLOPE,
+    "is_cascode": SPECIFIC,      "vt_cascode": THRESHOLD,     "n_cascode": SLOPE,
+    "is_nmirror": SPECIFIC,      "vt_nmirror": THRESHOLD,     "n_nmirror": SLOPE,
+    "ilimit_nmirror": (1e-9, 1e-2), "sharp_nmirror": (1.0, 20.0),
+    "gdrive_source": (0.0, 20.0), "gdrive_sink": (0.0, 20.0),
+    "vmid": LEVEL,               "vout_low": LEVEL,           "vout_high": LEVEL,
+    "imid": (-1e-4, 1e-4),       "gout_low": CONDUCTOR,       "gout_high": CONDUCTOR,
+    "gfloor": KNEE_SLOPE,        "vfloor": KNEE,              "sfloor": SCALE,
+    "gceiling": KNEE_SLOPE,      "vceiling": KNEE,            "sceiling": SCALE,
+    "cgate": NODE,               "cgate_on": CAPACITOR,       "vgate_on": STEP_AT,
+    "sgate_on": STEP_SCALE,      "cstack": NODE,
+    "ccascode": CAPACITOR,       "ccascode_on": CAPACITOR,    "vcascode_on": STEP_AT,
+    "scascode_on": STEP_SCALE,
+    "crep_source": CAPACITOR,    "crep_drain": CAPACITOR,
+    "cgate_fold": CAPACITOR,     "cgate_triode": CAPACITOR,   "vgate_triode": STEP_AT,
+    "sgate_triode": STEP_SCALE,  "cgate_stack": CAPACITOR,
+    "cfold": NODE,               "cnmirror": NODE,            "ctail": NODE,
+    "cin": CAPACITOR,            "cinout": CAPACITOR,         "cout": CAPACITOR,
+    # The rest supply current less the modelled branches, so it carries their
+    # error and can be slightly negative.
+    "iother": (-5e-6, 5e-5),
+}
+
+
+def bounds_of(*names, lower=None, upper=None):
+    """Lower and upper bounds of the named parameters, narrowed where the data allow less."""
+    low = [PARAMETER_BOUNDS[name][0] for name in names]
+    high = [PARAMETER_BOUNDS[name][1] for name in names]
+    if lower is not None:
+        low = [max(own, given) for own, given in zip(low, lower)]
+    if upper is not None:
+        high = [min(own, given) for own, given in zip(high, upper)]
+    return low, high
+
+
+def at_bound(name, value):
+    """Whether a value sits on a bound of its range (to 0.1%, or a billionth of a range at 0)."""
+    span = PARAMETER_BOUNDS[name][1] - PARAMETER_BOUNDS[name][0]
+    for bound in PARAMETER_BOUNDS[name]:
+        tolerance = 1e-3 * abs(bound) if bound != 0 else 1e-9 * span
+        if abs(value - bound) <= tolerance:
+            return True
+    return False
+
+
+def checked_bounds(parameters):
+    """Names of the parameters left on a bound; a parameter outside its range fails."""
+    pinned = []
+    for field in fields(parameters):
+        value = getattr(parameters, field.name)
+        low, high = PARAMETER_BOUNDS[field.name]
+        if not low <= value <= high:
+            raise ModelError(f"the fitted {field.name} = {value:.4g} lies outside its range "
+                             f"[{low:.4g}, {high:.4g}]")
+        if at_bound(field.name, value):
+            pinned.append(field.name)
+    return pinned
 
 
 # ------------------------------------------------------------------------------
@@ -168,12 +252,10 @@ def fit_nmirror(vgs, current, ut):
     vgs, current = np.asarray(vgs, float), np.asarray(current, float)
     top = float(current.max())
     start = [top / 10, float(np.median(vgs)) - 0.1, 1.3, 1.2 * top, 2.0]
-    lower = [1e-12, -1.0, 1.0, 1e-9, 1.0]
-    upper = [1e-2, 1.5, 3.0, 1e-2, 20.0]
+    names = ["is_nmirror", "vt_nmirror", "n_nmirror", "ilimit_nmirror", "sharp_nmirror"]
     values = fit_device("NMOS mirror", lambda v: nmirror_current(vgs, *v, ut), current, start,
-                        lower, upper)
-    return dict(zip(["is_nmirror", "vt_nmirror", "n_nmirror", "ilimit_nmirror",
-                     "sharp_nmirror"], values))
+                        *bounds_of(*names))
+    return dict(zip(names, values))
 
 
 def capacitance_step(v, c, con, von, son):
@@ -181,11 +263,23 @@ def capacitance_step(v, c, con, von, son):
     return c + con / (1 + np.exp((von - np.asarray(v, float)) / son))
 
 
-def level_current(vout, vmid, imid, gout, gout_slope, gfloor, vfloor, sfloor, gceiling,
-                  vceiling, sceiling):
+def conductance_charge(v, vout_low, vout_high, gout_low, gout_high):
+    """Integral of the output conductance from vout_low, linear between the window's ends
+    and held at its end values outside, so it stays positive wherever both ends are."""
+    v = np.asarray(v, dtype=float)
+    inside = np.clip(v, vout_low, vout_high) - vout_low
+    slope = (gout_high - gout_low) / (vout_high - vout_low)
+    return (gout_low * inside + 0.5 * slope * inside ** 2
+            + gout_low * np.minimum(v - vout_low, 0.0) + gout_high * np.maximum(v - vout_high, 0.0))
+
+
+def level_current(vout, vmid, vout_low, vout_high, imid, gout_low, gout_high, gfloor, vfloor,
+                  sfloor, gceiling, vceiling, sceiling):
     """Output current at rest against the output level, positive when sourced."""
     v = np.asarray(vout, dtype=float)
-    return (imid - (gout + 0.5 * gout_slope * (v - vmid)) * (v - vmid)
+    ohmic = (conductance_charge(v, vout_low, vout_high, gout_low, gout_high)
+             - conductance_charge(vmid, vout_low, vout_high, gout_low, gout_high))
+    return (imid - ohmic
             + gfloor * sfloor * np.logaddexp(0, (vfloor - v) / sfloor)
             - gceiling * sceiling * np.logaddexp(0, (v - vceiling) / sceiling))
 
@@ -193,8 +287,9 @@ def level_current(vout, vmid, imid, gout, gout_slope, gfloor, vfloor, sfloor, gc
 GATE_NAMES    = ["cgate", "cgate_on", "vgate_on", "sgate_on"]
 FOLD_NAMES    = ["cgate_fold", "cgate_triode", "vgate_triode", "sgate_triode"]
 CASCODE_NAMES = ["ccascode", "ccascode_on", "vcascode_on", "scascode_on"]
-LEVEL_NAMES   = ["imid", "gout", "gout_slope", "gfloor", "vfloor", "sfloor", "gceiling",
-               "vceiling", "sceiling"]
+LEVEL_GIVEN   = ["vmid", "vout_low", "vout_high"]
+LEVEL_NAMES   = ["imid", "gout_low", "gout_high", "gfloor", "vfloor", "sfloor", "gceiling",
+                 "vceiling", "sceiling"]
 
 
 # ------------------------------------------------------------------------------
@@ -242,13 +337,12 @@ def fit_channel(name, gate, source, drain, current, ut):
         raise ModelError(f"the {name} carries no current in its sweep")
     top = float(current.max())
     start = [top / 10, float(np.median(gate[used] - source[used])) - 0.05, 1.3]
-    lower = [1e-12, -1.0, 1.0]
-    upper = [1e-2, 1.5, 3.0]
+    lower, upper = zip(SPECIFIC, THRESHOLD, SLOPE)
 
     def predict(values):
         return channel(*values, gate[used], source[used], drain[used], ut)
 
-    return fit_device(name, predict, current[used], start, lower, upper)
+    return fit_device(name, predict, current[used], start, list(lower), list(upper))
 
 
 def fit_level(vout, current, window):
@@ -271,14 +365,17 @@ def fit_level(vout, current, window):
     if slope >= 0:
         raise ModelError(f"the output conductance is not positive ({-slope * 1e6:.3g} uS)")
 
-    start = [intercept, -slope, 0.0, -20 * slope, vout[0] + 0.1, 0.05, -20 * slope,
+    start = [intercept, -slope, -slope, -20 * slope, vout[0] + 0.1, 0.05, -20 * slope,
              vout[-1] - 0.1, 0.05]
-    lower = [-np.inf, 0, -np.inf, 0, vout[0] - 0.5, 5e-3, 0, vmid, 5e-3]
-    upper = [np.inf, np.inf, np.inf, np.inf, vmid, 0.5, np.inf, vout[-1] + 0.5, 0.5]
+    lower, upper = bounds_of(*LEVEL_NAMES,
+                             lower=[-np.inf, 0, 0, 0, vout[0] - 0.5, 0, 0, vmid, 0],
+                             upper=[np.inf] * 4 + [vmid] + [np.inf] * 2 + [vout[-1] + 0.5, np.inf])
+    start = list(np.clip(start, lower, upper))
+    given = (vmid, window[0], window[1])
     scale = np.abs(current) + 0.1 * np.abs(current).max()
 
     def error(values):
-        return (level_current(vout, vmid, *values) - current) / scale
+        return (level_current(vout, *given, *values) - current) / scale
 
     # The knees can lie anywhere in the outer halves of the sweep, so the fit
     # starts from several of them and keeps the best.
@@ -290,12 +387,12 @@ def fit_level(vout, current, window):
                                    max_nfev=2000)
             if best is None or result.cost < best.cost:
                 best = result
-    fitted = dict(zip(LEVEL_NAMES, best.x), vmid=vmid)
+    fitted = dict(zip(LEVEL_NAMES, best.x), **dict(zip(LEVEL_GIVEN, given)))
     used = (vout >= window[0]) & (vout <= window[1])
     if used.sum() < 20:
         raise ModelError(f"the output sweep has too few points from {window[0]:.3g} V to "
                          f"{window[1]:.3g} V")
-    share = residual_share(current[used], level_current(vout[used], vmid, *best.x))
+    share = residual_share(current[used], level_current(vout[used], *given, *best.x))
     if share > OUTPUT_RESIDUAL:
         raise ModelError(f"the output current fit misses by {share * 100:.1f}% of its range "
                          f"from {window[0]:.3g} V to {window[1]:.3g} V")
@@ -315,7 +412,7 @@ def low_frequency_capacitance(frequency, admittance, what, signed=False):
     return value
 
 
-def fit_step(what, v, capacitance, residual):
+def fit_step(what, names, v, capacitance, residual):
     """A capacitance step against a voltage: floor, step, middle and scale."""
     v, capacitance = np.asarray(v, float), np.asarray(capacitance, float)
     if v.size < 5:
@@ -324,7 +421,9 @@ def fit_step(what, v, capacitance, residual):
     if not scale > 0:
         raise ModelError(f"the {what} reads zero at every level")
     low, high = float(v.min()), float(v.max())
-    lower, upper = [0, 0, low - 0.2, 0.02], [2, 20, high + 0.2, 0.3]
+    lower, upper = bounds_of(*names, lower=[0, 0, low - 0.2, 0], upper=[np.inf, np.inf, high + 0.2, np.inf])
+    lower[:2] = [bound / scale for bound in lower[:2]]
+    upper[:2] = [min(bound / scale, most) for bound, most in zip(upper[:2], (2, 20))]
 
     def predict(values):
         return capacitance_step(v, values[0] * scale, values[1] * scale, *values[2:])
@@ -392,10 +491,10 @@ def fit_folder(folder, vdd, vcm, temperature):
     # Output conductance at rest
     vout, current = sweep(folder / "output.raw", "vout#branch")
     fitted.update(fit_level(vout, current, (vcm - OUTPUT_BELOW, vcm + OUTPUT_ABOVE)))
-    level = dict((name, fitted[name]) for name in LEVEL_NAMES)
+    level = [fitted[name] for name in LEVEL_GIVEN + LEVEL_NAMES]
 
     def rest_current(output_level):
-        return float(level_current(output_level, fitted["vmid"], *level.values()))
+        return float(level_current(output_level, *level))
 
     # Mirror input stack, the pair on its side held off
     gate, _, stack, out_current, n4, x1, y1, tail = sweep(
@@ -452,7 +551,7 @@ def fit_folder(folder, vdd, vcm, temperature):
     for threshold in (0.2, 0.35, 0.5):
         result = least_squares(lambda v: relative_residual(pair_of(v)[used], currents[used]),
                                [currents.max(), threshold, 1.3, 0.0, 0.02],
-                               bounds=([1e-12, -1.0, 1.0, -0.05, 0.0], [1e-2, 1.5, 3.0, 0.05, 0.5]),
+                               bounds=bounds_of("is_pair", "vt_pair", "n_pair", "voffset", "dibl_pair"),
                                x_scale="jac")
         if best is None or result.cost < best.cost:
             best = result
@@ -508,7 +607,7 @@ def fit_folder(folder, vdd, vcm, temperature):
     source_ratios = np.array(source_ratios) / source_ratios[index_ac]
     for name, ratios, sign in (("gdrive_sink", sink_ratios, 1), ("gdrive_source", source_ratios, -1)):
         result = least_squares(lambda g: (1 + sign * g[0] * offsets) / (1 + sign * g[0] * base)
-                               - np.array(ratios), [0.0], bounds=([-20.0], [20.0]))
+                               - np.array(ratios), [0.5], bounds=bounds_of(name))
         fitted[name] = float(result.x[0])
 
     # Capacitances: every inner net driven in turn with the others held gives
@@ -542,10 +641,10 @@ def fit_folder(folder, vdd, vcm, temperature):
                                                            "x1 to vcp", signed=True))
     levels = held_levels(folder, rest)
     fitted.update(zip(FOLD_NAMES, fit_step(
-        "x1 to g4 coupling", [level["x1"] - level["g4"] for level in levels], couplings,
+        "x1 to g4 coupling", FOLD_NAMES, [level["x1"] - level["g4"] for level in levels], couplings,
         COUPLING_RESIDUAL)))
     fitted.update(zip(CASCODE_NAMES, fit_step(
-        "x1 to vcp coupling", [level["x1"] - rest["vcp"] for level in levels],
+        "x1 to vcp coupling", CASCODE_NAMES, [level["x1"] - rest["vcp"] for level in levels],
         cascode_couplings, COUPLING_RESIDUAL)))
     cgate_stack = both("n3", "g3", "n4", "g4")
     crep_source = both("n3", "vrep", "n4", "vrep")
@@ -570,7 +669,7 @@ def fit_folder(folder, vdd, vcm, temperature):
         fold = capacitance_step(level["x1"] - level["g4"], *[fitted[name] for name in FOLD_NAMES])
         gate_vsg.append(vdd - level["g4"])
         gate_capacitances.append(measured - float(fold) - cgate_stack - crep_drain)
-    fitted.update(zip(GATE_NAMES, fit_step("gate capacitance", gate_vsg, gate_capacitances,
+    fitted.update(zip(GATE_NAMES, fit_step("gate capacitance", GATE_NAMES, gate_vsg, gate_capacitances,
                                            CAPACITANCE_RESIDUAL)))
     for name in ("cstack", "cfold", "cgate"):
         if not fitted[name] > 0:
@@ -592,9 +691,13 @@ def fit_folder(folder, vdd, vcm, temperature):
                                            "ilimit_nmirror", "sharp_nmirror")], ut)
     drive = float(i_m6 - i_m10)
     fitted["imid"] -= drive
-    fitted["gout"] = max(fitted["gout"] - abs(drive) * (fitted["gdrive_source"] if drive > 0
-                                                        else fitted["gdrive_sink"]), 0.0)
-    return Parameters(**{field.name: float(fitted[field.name]) for field in fields(Parameters)})
+    driven = abs(drive) * (fitted["gdrive_source"] if drive > 0 else fitted["gdrive_sink"])
+    for name in ("gout_low", "gout_high"):
+        fitted[name] = max(fitted[name] - driven, 0.0)
+    parameters = Parameters(**{field.name: float(fitted[field.name])
+                               for field in fields(Parameters)})
+    checked_bounds(parameters)
+    return parameters
 
 
 def terminal_capacitances(folder):

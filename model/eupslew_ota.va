@@ -17,82 +17,84 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, sleep, sleep
   // ----------------------------------------------------------------------------
   // Input pair M1A M1B M2A M2B and tail MT
   // ----------------------------------------------------------------------------
-  parameter real is_pair      = 1e-6   from (0:inf);   // specific current of one pair half (A)
-  parameter real vt_pair      = 0.3;                   // threshold of the pair, against vss (V)
-  parameter real n_pair       = 1.3    from [1:inf);   // slope factor of the pair
-  parameter real voffset      = 0;                     // input offset, added to inp (V)
-  parameter real dibl_pair    = 0      from [0:0.5];   // threshold lowered per volt of VDS
-  parameter real itail        = 14e-6  from (0:inf);   // tail current at vtail_rest (A)
-  parameter real gtail        = 0      from [0:inf);   // output conductance of the tail (S)
-  parameter real vtail_rest   = 0.45;                  // tail level at which itail is given (V)
+  parameter real is_pair        = 1e-6     from [1e-12:0.01];          // specific current of one pair half (A)
+  parameter real vt_pair        = 0.3      from [-1:1.5];              // threshold of the pair, against vss (V)
+  parameter real n_pair         = 1.3      from [1:3];                 // slope factor of the pair
+  parameter real voffset        = 0        from [-0.05:0.05];          // input offset, added to inp (V)
+  parameter real dibl_pair      = 0        from [0:0.5];               // threshold lowered per volt of VDS
+  parameter real itail          = 14e-6    from [1e-07:0.0001];        // tail current at vtail_rest (A)
+  parameter real gtail          = 0        from [0:0.0001];            // output conductance of the tail (S)
+  parameter real vtail_rest     = 0.45     from [0:1.4];               // tail level at which itail is given (V)
 
   // ----------------------------------------------------------------------------
   // Mirror input stacks: M3B M4B under the cascodes M3C M4C at vrep
   // ----------------------------------------------------------------------------
-  parameter real is_input     = 1e-6   from (0:inf);
-  parameter real vt_input     = 0.3;
-  parameter real n_input      = 1.3    from [1:inf);
-  parameter real is_stackcas  = 1e-6   from (0:inf);
-  parameter real vt_stackcas  = 0.3;
-  parameter real n_stackcas   = 1.3    from [1:inf);
+  parameter real is_input       = 1e-6     from [1e-12:0.01];
+  parameter real vt_input       = 0.3      from [-1:1.5];
+  parameter real n_input        = 1.3      from [1:3];
+  parameter real is_stackcas    = 1e-6     from [1e-12:0.01];
+  parameter real vt_stackcas    = 0.3      from [-1:1.5];
+  parameter real n_stackcas     = 1.3      from [1:3];
 
   // ----------------------------------------------------------------------------
   // Mirror outputs M3A M4A, cascodes M5 M6, NMOS mirror M9 M10
   // ----------------------------------------------------------------------------
-  parameter real is_mirror    = 3e-6   from (0:inf);
-  parameter real vt_mirror    = 0.3;
-  parameter real n_mirror     = 1.3    from [1:inf);
-  parameter real is_cascode   = 1e-6   from (0:inf);
-  parameter real vt_cascode   = 0.3;
-  parameter real n_cascode    = 1.3    from [1:inf);
-  parameter real is_nmirror   = 1e-6   from (0:inf);
-  parameter real vt_nmirror   = 0.3;
-  parameter real n_nmirror    = 1.3    from [1:inf);
-  parameter real ilimit_nmirror = 50e-6 from (0:inf);  // current at which M9 and M10 leave saturation (A)
-  parameter real sharp_nmirror  = 2    from [1:inf);   // how sharply that sets in
-  parameter real gdrive_source = 0;                    // output conductance per ampere sourced (S/A)
-  parameter real gdrive_sink  = 0;                     // output conductance per ampere sunk (S/A)
+  parameter real is_mirror      = 3e-6     from [1e-12:0.01];
+  parameter real vt_mirror      = 0.3      from [-1:1.5];
+  parameter real n_mirror       = 1.3      from [1:3];
+  parameter real is_cascode     = 1e-6     from [1e-12:0.01];
+  parameter real vt_cascode     = 0.3      from [-1:1.5];
+  parameter real n_cascode      = 1.3      from [1:3];
+  parameter real is_nmirror     = 1e-6     from [1e-12:0.01];
+  parameter real vt_nmirror     = 0.3      from [-1:1.5];
+  parameter real n_nmirror      = 1.3      from [1:3];
+  parameter real ilimit_nmirror = 50e-6    from [1e-09:0.01];          // current at which M9 and M10 leave saturation (A)
+  parameter real sharp_nmirror  = 2        from [1:20];                // how sharply that sets in
+  parameter real gdrive_source  = 0        from [0:20];                // output conductance per ampere sourced (S/A)
+  parameter real gdrive_sink    = 0        from [0:20];                // output conductance per ampere sunk (S/A)
 
   // ----------------------------------------------------------------------------
   // Output conductance against output level, at rest
   // ----------------------------------------------------------------------------
-  parameter real vmid         = 0.6;                   // middle of the output range (V)
-  parameter real imid         = 0;                     // output current at vmid at rest (A)
-  parameter real gout         = 0.4e-6 from [0:inf);   // output conductance in the middle (S)
-  parameter real gout_slope   = 0;                     // its change per volt (S/V)
-  parameter real gfloor       = 5e-6   from [0:inf);   // conductance below the floor (S)
-  parameter real vfloor       = 0.2;                   // knee of the floor (V)
-  parameter real sfloor       = 0.05   from (0:inf);   // its voltage scale (V)
-  parameter real gceiling     = 5e-6   from [0:inf);   // conductance above the ceiling (S)
-  parameter real vceiling     = 0.95;                  // knee of the ceiling (V)
-  parameter real sceiling     = 0.05   from (0:inf);   // its voltage scale (V)
+  parameter real vmid           = 0.6      from [0:1.4];               // middle of the output range (V)
+  parameter real vout_low       = 0.25     from [0:1.4];               // low end of the fitted output window (V)
+  parameter real vout_high      = 0.85     from [0:1.4];               // and its high end (V)
+  parameter real imid           = 0        from [-0.0001:0.0001];      // output current at vmid at rest (A)
+  parameter real gout_low       = 0.4e-6   from [0:0.0001];            // output conductance at vout_low (S)
+  parameter real gout_high      = 0.4e-6   from [0:0.0001];            // and at vout_high, linear between (S)
+  parameter real gfloor         = 5e-6     from [0:0.001];             // conductance below the floor (S)
+  parameter real vfloor         = 0.2      from [-0.5:2];              // knee of the floor (V)
+  parameter real sfloor         = 0.05     from [0.005:0.5];           // its voltage scale (V)
+  parameter real gceiling       = 5e-6     from [0:0.001];             // conductance above the ceiling (S)
+  parameter real vceiling       = 0.95     from [-0.5:2];              // knee of the ceiling (V)
+  parameter real sceiling       = 0.05     from [0.005:0.5];           // its voltage scale (V)
 
   // ----------------------------------------------------------------------------
   // Capacitances and supply
   // ----------------------------------------------------------------------------
-  parameter real cgate        = 0.4e-12 from [0:inf);  // mirror gate node below inversion (F)
-  parameter real cgate_on     = 0      from [0:inf);   // added as the mirror devices invert (F)
-  parameter real vgate_on     = 0.35;                  // VSG at which half of it is added (V)
-  parameter real sgate_on     = 0.05   from (0:inf);   // its voltage scale (V)
-  parameter real cstack       = 0.05e-12 from (0:inf); // stack nodes n3 and n4 (F)
-  parameter real ccascode     = 0      from [0:inf);   // x1 and x2 to vcp, cascode off (F)
-  parameter real ccascode_on  = 0      from [0:inf);   // added as the cascode inverts (F)
-  parameter real vcascode_on  = 0.3;                   // VSG of the cascode at which half of it is added (V)
-  parameter real scascode_on  = 0.05   from (0:inf);   // its voltage scale (V)
-  parameter real crep_source  = 0      from [0:inf);   // n3 and n4 to vrep, the gate of M3C and M4C (F)
-  parameter real crep_drain   = 0      from [0:inf);   // g3 and g4 to vrep (F)
-  parameter real cgate_fold   = 0      from [0:inf);   // g3 to x2 and g4 to x1, M3A and M4A saturated (F)
-  parameter real cgate_triode = 0      from [0:inf);   // added as M3A and M4A enter triode (F)
-  parameter real vgate_triode = 0.35;                  // drain above gate at which half of it is added (V)
-  parameter real sgate_triode = 0.05   from (0:inf);   // its voltage scale (V)
-  parameter real cgate_stack  = 0      from [0:inf);   // g3 to n3 and g4 to n4, drain of M3B and M4B (F)
-  parameter real cfold        = 0.1e-12 from (0:inf);  // folding nodes x1 and x2 (F)
-  parameter real cnmirror     = 0.1e-12 from (0:inf);  // NMOS mirror gate y1 (F)
-  parameter real ctail        = 0.05e-12 from (0:inf); // tail node (F)
-  parameter real cin          = 20e-15 from [0:inf);   // each input to vss (F)
-  parameter real cinout       = 2e-15  from [0:inf);   // inn to out (F)
-  parameter real cout         = 100e-15 from [0:inf);  // out to vss (F)
-  parameter real iother       = 0;                     // supply current outside the branches (A)
+  parameter real cgate          = 0.4e-12  from [1e-18:1e-11];         // mirror gate node below inversion (F)
+  parameter real cgate_on       = 0        from [0:1e-11];             // added as the mirror devices invert (F)
+  parameter real vgate_on       = 0.35     from [-1.5:1.5];            // VSG at which half of it is added (V)
+  parameter real sgate_on       = 0.05     from [0.02:0.3];            // its voltage scale (V)
+  parameter real cstack         = 0.05e-12 from [1e-18:1e-11];         // stack nodes n3 and n4 (F)
+  parameter real ccascode       = 0        from [0:1e-11];             // x1 and x2 to vcp, cascode off (F)
+  parameter real ccascode_on    = 0        from [0:1e-11];             // added as the cascode inverts (F)
+  parameter real vcascode_on    = 0.3      from [-1.5:1.5];            // VSG of the cascode at which half of it is added (V)
+  parameter real scascode_on    = 0.05     from [0.02:0.3];            // its voltage scale (V)
+  parameter real crep_source    = 0        from [0:1e-11];             // n3 and n4 to vrep, the gate of M3C and M4C (F)
+  parameter real crep_drain     = 0        from [0:1e-11];             // g3 and g4 to vrep (F)
+  parameter real cgate_fold     = 0        from [0:1e-11];             // g3 to x2 and g4 to x1, M3A and M4A saturated (F)
+  parameter real cgate_triode   = 0        from [0:1e-11];             // added as M3A and M4A enter triode (F)
+  parameter real vgate_triode   = 0.35     from [-1.5:1.5];            // drain above gate at which half of it is added (V)
+  parameter real sgate_triode   = 0.05     from [0.02:0.3];            // its voltage scale (V)
+  parameter real cgate_stack    = 0        from [0:1e-11];             // g3 to n3 and g4 to n4, drain of M3B and M4B (F)
+  parameter real cfold          = 0.1e-12  from [1e-18:1e-11];         // folding nodes x1 and x2 (F)
+  parameter real cnmirror       = 0.1e-12  from [1e-18:1e-11];         // NMOS mirror gate y1 (F)
+  parameter real ctail          = 0.05e-12 from [1e-18:1e-11];         // tail node (F)
+  parameter real cin            = 20e-15   from [0:1e-11];             // each input to vss (F)
+  parameter real cinout         = 2e-15    from [0:1e-11];             // inn to out (F)
+  parameter real cout           = 100e-15  from [0:1e-11];             // out to vss (F)
+  parameter real iother         = 0        from [-5e-06:5e-05];        // supply current outside the branches (A)
 
   // ----------------------------------------------------------------------------
   // Power-down switches MS3 MS4 MSY MSO
@@ -130,6 +132,18 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, sleep, sleep
     real free, limit, sharp;
     begin
       limited = free / pow(1 + pow(sqrt(free * free + 1e-30) / limit, sharp), 1 / sharp);
+    end
+  endfunction
+
+  // Integral of the output conductance from vout_low: linear between the
+  // window's ends and held at their values outside, so that it stays positive
+  analog function real ohmic;
+    input v, low, high, glow, ghigh;
+    real v, low, high, glow, ghigh, inside;
+    begin
+      inside = min(max(v, low), high) - low;
+      ohmic  = glow * inside + 0.5 * (ghigh - glow) / (high - low) * inside * inside
+               + glow * min(v - low, 0) + ghigh * max(v - high, 0);
     end
   endfunction
 
@@ -201,7 +215,8 @@ module eupslew_ota_va(vdd, vss, inp, inn, out, vbn, vcn, vcp, vrep, sleep, sleep
 
     // output: the two branches, their conductance under drive, the range
     vlevel = V(out, vss);
-    iload  = imid - (gout + 0.5 * gout_slope * (vlevel - vmid)) * (vlevel - vmid)
+    iload  = imid - ohmic(vlevel, vout_low, vout_high, gout_low, gout_high)
+             + ohmic(vmid, vout_low, vout_high, gout_low, gout_high)
              + gfloor * sfloor * ln(1 + limexp((vfloor - vlevel) / sfloor))
              - gceiling * sceiling * ln(1 + limexp((vlevel - vceiling) / sceiling));
     drive   = i_m6 - i_m10;

@@ -2,6 +2,7 @@
 # test_model.py  OTA model fit, compiled model and model bench figures
 # ==============================================================================
 
+import re
 import shutil
 import subprocess
 from dataclasses import fields, replace
@@ -12,7 +13,8 @@ import pytest
 from conftest import CASES, ROOT
 from eupslew import model
 from eupslew.model import MODEL_CELL, characterise, check_model
-from eupslew.model_fit import (GATE_NAMES, LEVEL_NAMES, ModelError, Parameters, channel, fit_folder,
+from eupslew.model_fit import (GATE_NAMES, LEVEL_GIVEN, LEVEL_NAMES, PARAMETER_BOUNDS, ModelError, Parameters,
+                               checked_bounds, channel, fit_folder,
                                capacitance_step, gate_levels, level_current, nmirror_current,
                                pair_current, rest_levels, sweep, thermal_voltage)
 from eupslew.raw import RawError, read_raw
@@ -38,8 +40,8 @@ KNOWN = Parameters(
     is_nmirror=1.311234e-05,  vt_nmirror=0.2678549,    n_nmirror=1.24699,
     ilimit_nmirror=6.820443e-05, sharp_nmirror=1,
     gdrive_source=0.09605817, gdrive_sink=0.2324973,
-    vmid=0.6,                 imid=-2.659751e-07,
-    gout=3.146468e-07,        gout_slope=-1.683785e-07,
+    vmid=0.6,                 vout_low=0.25,           vout_high=0.85,
+    imid=-2.659751e-07,       gout_low=3.735793e-07,   gout_high=2.725522e-07,
     gfloor=2.995079e-05,      vfloor=0.09760792,       sfloor=0.03115935,
     gceiling=1.564345e-05,    vceiling=1.037471,       sceiling=0.03939643,
     cgate=3.2e-13,            cgate_on=2.9e-13,        vgate_on=0.38,     sgate_on=0.03,
@@ -63,7 +65,6 @@ TOLERANCE = {
     "is_nmirror":  0.1,    "vt_nmirror":  0.01,   "n_nmirror":   0.02,
     "ilimit_nmirror": 0.1, "sharp_nmirror": 0.02,
     "gdrive_source": 0.01, "gdrive_sink": 0.02,
-    "gout_slope":  0.01,
     "gfloor":      0.01,   "vfloor":      0.005,  "sfloor":      0.005,
     "gceiling":    0.005,  "vceiling":    0.001,  "sceiling":    0.005,
     "cgate":       0.05,   "cgate_on":    0.05,   "vgate_on":    0.01,  "sgate_on":   0.1,
@@ -78,7 +79,8 @@ TOLERANCE = {
 ABSOLUTE = {"cgate_stack": 1e-18, "voffset": 20e-6}
 
 # Parameters that the fit derives from the rest levels (test_fit_derives_the_rest_values)
-DERIVED = {"vmid", "vtail_rest", "gout", "imid", "iother"}
+DERIVED = {"vmid", "vout_low", "vout_high", "vtail_rest", "gout_low", "gout_high", "imid",
+           "iother"}
 
 
 def mismatches(fitted, known):
@@ -172,7 +174,9 @@ def test_fit_derives_the_rest_values(known_run, known_fit):
 
     # The output sweep runs with the rest drive on; the fit takes the drive
     # conductance of that drive out of gout again.
-    assert known_fit.gout == pytest.approx(KNOWN.gout, rel=0.01, abs=0)
+    assert known_fit.gout_low == pytest.approx(KNOWN.gout_low, rel=0.01, abs=0)
+    assert known_fit.gout_high == pytest.approx(KNOWN.gout_high, rel=0.01, abs=0)
+    assert (known_fit.vout_low, known_fit.vout_high) == pytest.approx((0.25, 0.85))
 
     # imid and iother are small remainders of branch currents that the fitted
     # device laws give to a few percent only.
@@ -324,7 +328,7 @@ def node_currents(p, v):
     # output level and drive
     drive = m6 - m10
     surplus = np.sqrt(drive ** 2 + 1e-18)
-    load = (level_current(v["out"], p.vmid, *[getattr(p, name) for name in LEVEL_NAMES])
+    load = (level_current(v["out"], *[getattr(p, name) for name in LEVEL_GIVEN + LEVEL_NAMES])
             - (p.gdrive_source * 0.5 * (surplus + drive)
                + p.gdrive_sink * 0.5 * (surplus - drive)) * (v["out"] - p.vmid))
 
@@ -357,7 +361,7 @@ def test_compiled_model_follows_the_equations(tmp_path):
 GSWITCH = 20e-6
 
 # Terms that power-down turns off with the tail
-AWAKE_ONLY = dict(itail=0.0, gtail=0.0, iother=0.0, imid=0.0, gout=0.0, gout_slope=0.0,
+AWAKE_ONLY = dict(itail=0.0, gtail=0.0, iother=0.0, imid=0.0, gout_low=0.0, gout_high=0.0,
                   gfloor=0.0, gceiling=0.0, gdrive_source=0.0, gdrive_sink=0.0)
 
 
@@ -528,3 +532,60 @@ def test_amplifier_deck_takes_the_generated_wire_loads():
     wires = model.ROOT / "benches" / "amplifier_wires.sp"
     assert f".include {wires}" in deck
     assert "eupslew_wires.spice" in wires.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Parameter ranges
+# ------------------------------------------------------------------------------
+
+def module_ranges():
+    """The from range of each parameter of the Verilog-A module."""
+    text = (ROOT / "model" / "eupslew_ota.va").read_text()
+    ranges = {}
+    for name, low, high in re.findall(r"parameter real (\w+)\s*=\s*\S+\s+from \[([^:\]]+):([^\]]+)\]",
+                                      text):
+        ranges[name] = (float(low), float(high))
+    return ranges
+
+
+def test_module_ranges_are_the_fit_bounds():
+    ranges = module_ranges()
+    for field in fields(Parameters):
+        assert ranges.get(field.name) == pytest.approx(PARAMETER_BOUNDS[field.name], rel=1e-6), \
+            field.name
+
+
+def test_known_parameters_lie_inside_their_ranges():
+    assert checked_bounds(KNOWN) == ["sharp_nmirror", "cgate_stack"]
+
+
+def test_fit_outside_its_range_fails():
+    with pytest.raises(ModelError, match="gdrive_source = -2.2 lies outside"):
+        checked_bounds(replace(KNOWN, gdrive_source=-2.2))
+    assert "gdrive_sink" in checked_bounds(replace(KNOWN, gdrive_sink=0.0))
+    assert "sharp_nmirror" not in checked_bounds(replace(KNOWN, sharp_nmirror=1.5))
+
+
+@pytest.mark.parametrize("ends", [(0.0, 0.0), (3e-7, 0.0), (0.0, 5e-7), (2e-7, 6e-7)])
+def test_output_conductance_stays_positive(ends):
+    # with both ends at zero or above, the conductance at rest, knees left out,
+    # is never negative anywhere in the supply
+    p = replace(KNOWN, gout_low=ends[0], gout_high=ends[1], gfloor=0.0, gceiling=0.0)
+    v = np.linspace(0.0, 1.4, 1401)
+    current = level_current(v, *[getattr(p, name) for name in LEVEL_GIVEN + LEVEL_NAMES])
+    assert np.all(np.diff(current) <= 1e-18)
+    conductance = -np.gradient(current, v)
+    assert conductance[np.argmin(np.abs(v - 0.25))] == pytest.approx(ends[0], abs=2e-9)
+    assert conductance[np.argmin(np.abs(v - 0.85))] == pytest.approx(ends[1], abs=2e-9)
+
+
+def test_parameter_out_of_range_fails_the_run(tmp_path):
+    assert OSDI.is_file(), f"{OSDI} is missing: run make model"
+    (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    card = KNOWN.card().replace("n_pair=1.10496", "n_pair=0.5")
+    deck = FORCED_DECK.format(header=HEADER, card=card, cell=MODEL_CELL, sleep="0 vdd",
+                              sources="\n".join(f"vforce_{net} {forced_net(net)} 0 dc "
+                                                f"{LEVEL_SETS[0][net]}" for net in FORCED_NETS),
+                              runs="op")
+    with pytest.raises(ModelError, match="out of its range"):
+        model.simulate(tmp_path, "range.sp", deck)
