@@ -24,11 +24,21 @@ all: test
 # OTA model
 # ------------------------------------------------------------------------------
 
-model: build/model/eupslew_ota.osdi
+LIBERTY     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+LOGIC_VIEWS := $(foreach process,tt ss ff,build/model/eupslew_clkgen_logic_$(process).spice)
+
+model: build/model/eupslew_ota.osdi $(LOGIC_VIEWS)
 
 build/model/eupslew_ota.osdi: model/eupslew_ota.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
+
+# clock generator as XSPICE logic, the three processes from one run
+$(LOGIC_VIEWS) &: cells/eupslew_clkgen.spice eupslew/logic_view.py \
+                  $(LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib \
+                  $(LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
+                  $(LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m eupslew.logic_view build/model
 
 # ------------------------------------------------------------------------------
 # Layout

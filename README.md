@@ -122,7 +122,7 @@ The tests (the layout and the macro from their scripts, the model compiled by Op
 
     make test
 
-`make gds` draws the three KLayout cells, takes the clock generator's GDS from the flow where its sources have changed, assembles the macro, writes its LEF abstract, extracts the four blocks and the macro with `signoff extract`, and writes the top-level wire loads that the benches include (`python3 -m eupslew.wires`, into `build/wires/`, never committed). `make model` compiles the Verilog-A model, `make logic` runs the clock generator's Icarus bench, `make flow` takes the clock generator through ORFS into `build/flow`, `make xschem` netlists the xschem testbench into `build/xschem`, and `make datasheet` draws the datasheet's plots and table from the last run of `make signoff`. `make corners` runs the step bench at the five corners, `make boost` the OTA's large-signal bench, `make crossings` each block's shortest bench, the step bench and the model bench at the crossings and at two points inside the ranges (about 15 minutes on 8 cores), `make mismatch-step` the step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and ss_cold (about 20 minutes on 4 cores), `make application` the step bench into an ADC track-and-hold at the five corners, and `make psrr` the supply rejection bench of the integrate phase at the five corners, with its table in `doc/results/psrr.md` and its curves in `doc/psrr.png`; the last three are kept out of CI. KLayout, with the kit's PCell library under `$PDK_ROOT`, draws the layout, and xschem netlists the testbench.
+`make gds` draws the three KLayout cells, takes the clock generator's GDS from the flow where its sources have changed, assembles the macro, writes its LEF abstract, extracts the four blocks and the macro with `signoff extract`, and writes the top-level wire loads that the benches include (`python3 -m eupslew.wires`, into `build/wires/`, never committed). `make model` compiles the Verilog-A model and writes the clock generator's logic view for tt, ss and ff (`python3 -m eupslew.logic_view`, into `build/model/`, never committed), `make logic` runs the clock generator's Icarus bench, `make flow` takes the clock generator through ORFS into `build/flow`, `make xschem` netlists the xschem testbench into `build/xschem`, and `make datasheet` draws the datasheet's plots and table from the last run of `make signoff`. `make corners` runs the step bench at the five corners, `make boost` the OTA's large-signal bench, `make crossings` each block's shortest bench, the step bench and the model bench at the crossings and at two points inside the ranges (about 15 minutes on 8 cores), `make mismatch-step` the step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and ss_cold (about 20 minutes on 4 cores), `make application` the step bench into an ADC track-and-hold at the five corners, and `make psrr` the supply rejection bench of the integrate phase at the five corners, with its table in `doc/results/psrr.md` and its curves in `doc/psrr.png`; the last three are kept out of CI. KLayout, with the kit's PCell library under `$PDK_ROOT`, draws the layout, and xschem netlists the testbench.
 
 ## Repository
 

@@ -13,3 +13,5 @@ The model fit is tested on characterisations of the compiled model itself with k
 `psrr_curves.sp` writes an AC plot in the form of the psrr bench, with two supply gains that are known low-passes: 0.025 with a pole at 200 kHz as `supply_gain_high` and 0.02 with a pole at 1 MHz as `supply_gain_low`, so the worse of the two changes sides near 155 kHz. The tests run it, check the worse curve against the analytic one, draw the plot of five corners from copies of it, and must fail on a missing corner and on a file without `supply_gain_high`. No raw file is committed.
 
 The clock generator's power-down bench is tested on waveforms that `tests/synthetic.py` draws from a list of power-downs, each entered and left at a clk rise: a 200 ns clock, sleep and sleep_b, and phases that follow clk with fixed lags. Faults are drawn into them one at a time: an integrate phase that ends mid-phase, one that starts 30 ns late, one left out, one that runs in power-down, a 1 ns dip of phi_rst to half the supply in power-down, in a reset phase and as rst_n falls, and sleep edges 12 ns to 40 ns late. rst_n falling in power-down must read clean. A truncated binary copy, an ASCII copy with one garbled value, a copy without sleep_b and a missing file must make `python3 -m eupslew.measure clkgen_pd` fail. No raw file is committed.
+
+The clock generator's logic view is generated from the real netlist and the kit's Liberty files into the test's temporary folder, where `clkgen_logic_tb.sp` runs each process at its own supply (tt 1.20 V, ss 1.08 V, ff 1.32 V). The bench drives a 250 kHz clock with 1 ns edges through 1 kOhm, holds rst_n low for the first 3 us and raises pd from 19 us to 23 us, so six integrate phases run and the clock rises at 20.5 us and 24.5 us enter and leave power-down. Every gap from phi_int falling to phi_rst rising and to phi_rst_b falling must be at least 2 ns. `clkgen_unknown_cell.spice` holds a kit cell that the view does not map (sg13g2_xnor2_1), `clkgen_unparsed_line.spice` a resistor among the cells, and `liberty_typical_only/` a one-cell Liberty file, written by hand, under the typical file's name and no slow or fast file. Each must make `python3 -m eupslew.logic_view` fail without writing a view, as must the one-cell file copied under all three names, which lacks the used cells, and a PDK_ROOT of nokit.
