@@ -190,14 +190,14 @@ def supply_level(plot):
     return supply
 
 
-def find_edges(plot, excitation_name="v(exc)"):
+def find_edges(plot, excitation_name="v(exc)", reset_name="v(phi_rst)"):
     """Phase edges at half the supply and excitation edges at half its swing."""
     time = plot.time
     supply = supply_level(plot)
 
     int_rise, int_fall = crossings(time, plot.vector("v(phi_int)"), 0.5 * supply,
                                    HYSTERESIS * supply)
-    rst_rise, rst_fall = crossings(time, plot.vector("v(phi_rst)"), 0.5 * supply,
+    rst_rise, rst_fall = crossings(time, plot.vector(reset_name), 0.5 * supply,
                                    HYSTERESIS * supply)
 
     excitation = plot.vector(excitation_name)

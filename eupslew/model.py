@@ -5,7 +5,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -20,6 +19,7 @@ from eupslew.model_fit import (AC_LEVEL, AC_RESIDUAL, BIAS_NETS, CHECK_BAND, EDG
                                TRANSFER_REACH, TRANSFER_RESIDUAL, ModelError, checked_bounds, fit_folder,
                                held_levels, rest_levels, sweep)
 from eupslew.raw import RawError, read_raw
+from eupslew.records import run_together
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -281,15 +281,18 @@ vmark   mark    0       pwl({marker})
 .control
 tran 1n {stop:.6g} 0 2n uic
 let phi_rst = v(xcsa.phi_rst)
-write {view}.raw v(out) v(phi_int) phi_rst v(mark) v(vdd)
+* phi_rst_b turned over, so that its fall is found as a rise of phi_rst
+let phi_rst_b_inverted = v(vdd) - v(xcsa.phi_rst_b)
+write {view}.raw v(out) v(phi_int) phi_rst phi_rst_b_inverted v(mark) v(vdd)
 .endc
 
 .end
 """
 
 
-def top_level(ota_cell):
-    """The eupslew_csa subcircuit of cells/ with the OTA cell given."""
+def top_level(ota_cell, logic=False):
+    """The eupslew_csa subcircuit of cells/ with the OTA cell given, and the clock
+    generator as logic where asked."""
     cells = ROOT / "cells"
     text = (cells / "eupslew_csa.spice").read_text()
     match = re.search(r"^\.subckt eupslew_csa .*?^\.ends.*?$", text, re.M | re.S | re.I)
@@ -299,7 +302,22 @@ def top_level(ota_cell):
                          flags=re.M | re.I)
     if count != 1:
         raise ModelError("the eupslew_csa subcircuit must place exactly one eupslew_ota as xota")
+    if logic:
+        top, count = re.subn(r"^(xclkgen\s.*\s)eupslew_clkgen\s*$",
+                             r"\g<1>eupslew_clkgen_logic supply={vdd}", top, flags=re.M | re.I)
+        if count != 1:
+            raise ModelError("the eupslew_csa subcircuit must place exactly one eupslew_clkgen "
+                             "as xclkgen")
     return top
+
+
+def logic_view(process):
+    """The clock generator's logic view of a process, as make model writes it."""
+    path = ROOT / "build" / "model" / f"eupslew_clkgen_logic_{process}.spice"
+    if not path.is_file():
+        raise ModelError(f"the clock generator's logic view {path} is missing (make model "
+                         f"writes it)")
+    return path
 
 
 def excitation(charges, csens, fclk):
@@ -316,10 +334,15 @@ def excitation(charges, csens, fclk):
     return " ".join(points)
 
 
-def amplifier_deck(view, header, netlist, charges, csens, fclk, parameters=None):
+def amplifier_deck(view, header, netlist, charges, csens, fclk, parameters=None, logic=None):
+    """The amplifier with the given charges, on the transistors, on the OTA model, or on
+    the OTA model and the clock generator's logic view (the path of its file)."""
     ota_cell, model = model_view(parameters)
+    if logic is not None:
+        model += f"\n.include {logic}"
     return AMPLIFIER.format(view=view, header=header, netlist=netlist, model=model,
-                            top=top_level(ota_cell), fixture=ROOT / "benches" / "amplifier_fixture.sp",
+                            top=top_level(ota_cell, logic is not None),
+                            fixture=ROOT / "benches" / "amplifier_fixture.sp",
                             wires=ROOT / "benches" / "amplifier_wires.sp",
                             excitation=excitation(charges, csens, fclk),
                             marker=excitation([csens] * len(charges), csens, fclk),
@@ -327,18 +350,26 @@ def amplifier_deck(view, header, netlist, charges, csens, fclk, parameters=None)
 
 
 def cycles_of(path, charges):
-    """Figures of each cycle of an amplifier run, paired with the charges in order."""
+    """Figures of each cycle of an amplifier run, paired with the charges in order.
+
+    Each cycle's gap_b is the gap from phi_int falling to phi_rst_b falling.
+    """
     plot = read_raw(path)
     with measuring(plot):
-        edges = find_edges(plot, "v(mark)")
-        cycles = checked_cycles(edges, len(charges))
-        if len(cycles) != len(charges):
-            raise MeasureError(f"found {len(cycles)} cycles with an excitation for "
-                               f"{len(charges)} charges")
-        time = plot.time
-        out = plot.vector("v(out)")
-        initial = initial_level(time, out, edges, cycles)
-        return [cycle_figures(time, out, cycle, initial) for cycle in cycles]
+        figures = []
+        for reset in ("v(phi_rst)", "v(phi_rst_b_inverted)"):
+            edges = find_edges(plot, "v(mark)", reset)
+            cycles = checked_cycles(edges, len(charges))
+            if len(cycles) != len(charges):
+                raise MeasureError(f"found {len(cycles)} cycles with an excitation for "
+                                   f"{len(charges)} charges")
+            time = plot.time
+            out = plot.vector("v(out)")
+            initial = initial_level(time, out, edges, cycles)
+            figures.append([cycle_figures(time, out, cycle, initial) for cycle in cycles])
+        for cycle, inverted in zip(*figures):
+            cycle["gap_b"] = inverted["gap"]
+        return figures[0]
 
 
 # ------------------------------------------------------------------------------
@@ -390,6 +421,24 @@ def bench_figures(model_cycles, transistor_cycles):
     return figures
 
 
+def fast_figures(fast_cycles, model_cycles):
+    """The fast view against the model bench's view, on the same charges, and its gaps."""
+    fast_steps = [cycle["step"] for cycle in fast_cycles]
+    model_steps = [cycle["step"] for cycle in model_cycles]
+    charges = coulombs(MODEL_CHARGES_FC)
+    fast_nonlinearity = nonlinearity_pct(charges, fast_steps)
+    return {
+        "fast_step_error_pct":         100 * max(abs(fast - model) for fast, model
+                                                 in zip(fast_steps, model_steps)) / SPAN,
+        "fast_nonlinearity_pct":       fast_nonlinearity,
+        "fast_nonlinearity_error_pct": abs(fast_nonlinearity
+                                           - nonlinearity_pct(charges, model_steps)),
+        "fast_gap_ns":                 1e9 * min(cycle["gap"] for cycle in fast_cycles),
+        "fast_gap_b_ns":               1e9 * min(cycle["gap_b"] for cycle in fast_cycles),
+        "model_gap_ns":                1e9 * min(cycle["gap"] for cycle in model_cycles),
+    }
+
+
 # Fitted values printed with the figures, in the datasheet's units
 PARAMETER_UNITS = {"itail": ("itail_ua", 1e6), "n_pair": ("n_pair", 1.0),
                    "dibl_pair": ("dibl_pair_mv_per_v", 1e3),
@@ -413,29 +462,48 @@ def environment(name):
 
 
 def simulate(folder, deck_name, text):
+    """One ngspice run of a deck written into folder, its log checked."""
+    simulate_together(folder, {deck_name: text})
+
+
+def simulate_together(folder, decks):
+    """ngspice runs of several decks at once, one thread each, every log checked.
+
+    Returns the CPU seconds (user plus system) of each run, by deck name.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck_name).write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                         text=True)
-    (folder / (Path(deck_name).stem + ".log")).write_text(run.stdout + run.stderr)
-    for line in (run.stdout + run.stderr).splitlines():
+    for deck_name, text in decks.items():
+        (folder / deck_name).write_text(text)
+    logs = [folder / (Path(deck_name).stem + ".log") for deck_name in decks]
+    try:
+        usages = run_together([["ngspice", "-b", deck_name] for deck_name in decks],
+                              cwd=folder, logs=logs)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    for (deck_name, (usage, returncode)), log in zip(zip(decks, usages), logs):
+        check_log(folder / deck_name, returncode, log.read_text(errors="replace"))
+    return {deck_name: usage for deck_name, (usage, _) in zip(decks, usages)}
+
+
+def check_log(deck, returncode, text):
+    for line in text.splitlines():
         # ngspice names a model parameter outside its from range and carries on
         # with the rest of the script
         if "out of bounds" in line.lower():
-            raise ModelError(f"ngspice found a parameter out of its range on "
-                             f"{folder / deck_name}: {line.strip()}")
-    if run.returncode != 0:
-        raise ModelError(f"ngspice failed on {folder / deck_name} (exit {run.returncode}); "
-                         f"see {Path(deck_name).stem}.log")
-    for line in (run.stdout + run.stderr).splitlines():
+            raise ModelError(f"ngspice found a parameter out of its range on {deck}: "
+                             f"{line.strip()}")
+    if returncode != 0:
+        raise ModelError(f"ngspice failed on {deck} (exit {returncode}); see {deck.stem}.log")
+    for line in text.splitlines():
         if re.search(r"\berrors?\b", line, re.I) and "no error" not in line.lower():
-            raise ModelError(f"ngspice reported an error on {folder / deck_name}: {line.strip()}")
+            raise ModelError(f"ngspice reported an error on {deck}: {line.strip()}")
 
 
 def run_bench():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
+    process = environment("SIGNOFF_PROCESS")
     vdd = float(environment("SIGNOFF_VDD"))
     vcm = float(environment("SIGNOFF_VCM"))
     temperature = float(environment("SIGNOFF_TEMP"))
@@ -445,8 +513,8 @@ def run_bench():
               "temperature": temperature, "fitted": False, "check_passed": False,
               "message": "", "at_bound": [], "figures": {}}
     try:
-        return fit_and_compare(folder, header, netlist, vdd, vcm, temperature, csens, fclk,
-                               record)
+        return fit_and_compare(folder, header, netlist, process, vdd, vcm, temperature, csens,
+                               fclk, record)
     except (ModelError, MeasureError, RawError) as error:
         record["message"] = record["message"] or str(error)
         raise
@@ -454,7 +522,8 @@ def run_bench():
         (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
-def fit_and_compare(folder, header, netlist, vdd, vcm, temperature, csens, fclk, record):
+def fit_and_compare(folder, header, netlist, process, vdd, vcm, temperature, csens, fclk,
+                    record):
     """Fit at this corner, check the fit, and run both views of the amplifier.
 
     A model that misses its check still runs the amplifier, so that its settling
@@ -483,8 +552,14 @@ def fit_and_compare(folder, header, netlist, vdd, vcm, temperature, csens, fclk,
                                                 csens, fclk, parameters))
     simulate(folder, "transistors.sp", amplifier_deck("transistors", header, netlist,
                                                       transistor_charges, csens, fclk))
-    figures = bench_figures(cycles_of(folder / "model.raw", model_charges),
+    model_cycles = cycles_of(folder / "model.raw", model_charges)
+    figures = bench_figures(model_cycles,
                             cycles_of(folder / "transistors.raw", transistor_charges))
+
+    # The fast view, with the clock generator as logic as well
+    simulate(folder, "fast.sp", amplifier_deck("fast", header, netlist, model_charges, csens,
+                                               fclk, parameters, logic_view(process)))
+    figures.update(fast_figures(cycles_of(folder / "fast.raw", model_charges), model_cycles))
     figures.update(residuals)
     figures["fit_at_bound"] = len(record["at_bound"])
     for name, (figure, scale) in PARAMETER_UNITS.items():

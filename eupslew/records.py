@@ -264,8 +264,19 @@ def run_side_by_side(commands, cwd=None, logs=None):
 
     Each child is reaped with os.wait4, so its usage is its own and covers all
     of its threads and any children it waited for. Output goes to the log file
-    given for a command, else to the caller's own streams.
+    given for a command, else to the caller's own streams. A command that exits
+    non-zero fails.
     """
+    results = run_together(commands, cwd, logs)
+    for command, (_, returncode) in zip(commands, results):
+        if returncode != 0:
+            raise MeasureError(f"{' '.join(map(str, command))} exits with {returncode}")
+    return [usage for usage, _ in results]
+
+
+def run_together(commands, cwd=None, logs=None):
+    """As run_side_by_side, but each command's CPU seconds come with its exit code, and
+    none fails for its exit code alone."""
     commands = [list(map(str, command)) for command in commands]
     logs = [None] * len(commands) if logs is None else list(logs)
     if len(logs) != len(commands):
@@ -282,10 +293,7 @@ def run_side_by_side(commands, cwd=None, logs=None):
         raise MeasureError(f"cannot start {command[0]} ({error.strerror})") from None
 
     usages = reap(started)
-    for command, process in zip(commands, started):
-        if process.returncode != 0:
-            raise MeasureError(f"{' '.join(command)} exits with {process.returncode}")
-    return usages
+    return [(usage, process.returncode) for usage, process in zip(usages, started)]
 
 
 def launch(command, cwd, log):
