@@ -189,6 +189,29 @@ model-grid: gds model
 	  --out build/model-grid > build/model-grid.log 2>&1; echo $$? > build/model-grid/status
 	$(PYTHON) flow/model_grid_table.py build/model-grid $(GRID) "$(RUN)" \
 	  > doc/results/model_grid.md
+	exit $$(cat build/model-grid/status)
+
+# long records on the fast view, kept out of CI, each with its table in
+# doc/results and its plot: the 256-charge ramp at the five corners, the
+# 1024-cycle spectrum and the speed against the transistors at tt. The wall
+# time of each run is recorded beside its status.
+.PHONY: linearity spectrum speed
+linearity: LONG_CORNERS := $(CORNERS)
+linearity: LONG_JOBS := 5
+linearity: LONG_PLOT := doc/linearity.png
+spectrum speed: LONG_CORNERS := tt
+spectrum speed: LONG_JOBS := 1
+spectrum: LONG_PLOT := doc/spectrum.png
+linearity spectrum speed: gds model
+	rm -rf build/$@
+	mkdir -p doc/results build/$@
+	start=$$(date +%s); \
+	$(SIGNOFF) sim flow/long_records.toml $@ --corner $(LONG_CORNERS) --samples 0 \
+	  -j $(LONG_JOBS) --out build/$@ > build/$@.log 2>&1; \
+	echo $$? > build/$@/status; echo $$(( $$(date +%s) - start )) > build/$@/seconds
+	$(PYTHON) flow/long_records_table.py $@ build/$@ $(LONG_CORNERS) "$(RUN)" \
+	  $$(cat build/$@/seconds) $(LONG_PLOT) > doc/results/$@.md
+	exit $$(cat build/$@/status)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

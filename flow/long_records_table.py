@@ -1,0 +1,146 @@
+# ==============================================================================
+# long_records_table.py  long-record results as Markdown and plots
+# ==============================================================================
+
+# Generates doc/results/BENCH.md (make linearity, make spectrum, make speed)
+# from the run folders of `signoff sim flow/long_records.toml BENCH`, and the
+# plot of the linearity or the spectrum. A corner that failed keeps its cells
+# as "failed".
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from eupslew.datasheet import figure, save  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|-?inf)\s*$")
+
+TITLES = {"linearity": "Full linearity on the fast view",
+          "spectrum": "Long spectrum on the fast view",
+          "speed": "Speed of the fast view"}
+
+ABOUT = {
+    "linearity": "The charge is ramped from 0 to 0.4 pC in 256 cycles, one charge a cycle after "
+                 "the initial reset. The output step of each cycle is its reset level, 1 ns "
+                 "before phi_int rises, less the output at phi_int's fall, where the ADC "
+                 "samples. The gain and the integral nonlinearity are taken against the "
+                 "least-squares line. The model bench's ten charges run on the fast view and "
+                 "on the model bench's view (the OTA model with the extracted clock "
+                 "generator) at each corner, and their steps and nonlinearity are compared.",
+    "spectrum": "1024 cycles carry a charge of 0.2 pC plus a sine of 0.19 pC at bin 31 of 1024, "
+                "coherent, run as eight segments of 128 cycles side by side, each after its "
+                "own initial reset and with the sine's phase taken from the cycle index. The "
+                "spectrum is that of the sampled steps, unwindowed. Transient runs hold no "
+                "device noise, so the record shows distortion only.",
+    "speed": "The model bench's ten charges (43 us) run on the extracted transistors and on the "
+             "fast view side by side, each on one ngspice thread, and each run's CPU time "
+             "(user plus system, from its own process) is divided by its simulated time.",
+}
+
+
+def figures(folder):
+    found = {}
+    path = folder / "command.log"
+    if path.exists():
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def cell(value):
+    return "failed" if value is None else f"{value:.4g}"
+
+
+def linearity_plot(root, corners, path, run):
+    fig, axis = figure()
+    drawn = 0
+    for corner in corners:
+        record = root / "spec" / "linearity" / corner / "ramp.json"
+        if not record.exists():
+            continue
+        data = json.loads(record.read_text())
+        axis.plot(data["charge_pc"], 1e3 * np.array(data["deviation_v"]), label=corner)
+        drawn += 1
+    if not drawn:
+        return False
+    axis.set_xlabel("charge (pC)")
+    axis.set_ylabel("step less its line (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(fig, path, "make linearity", run, software="python3 flow/long_records_table.py")
+    return True
+
+
+def spectrum_plot(root, corners, path, run):
+    record = root / "spec" / "spectrum" / corners[0] / "spectrum.json"
+    if not record.exists():
+        return False
+    data = json.loads(record.read_text())
+    amplitude = np.array(data["amplitude_v"])
+    signal = amplitude[data["signal_bin"]]
+    level = 20 * np.log10(np.maximum(amplitude, 1e-18) / signal)
+    fig, axis = figure()
+    axis.plot(np.arange(level.size), level, linewidth=0.8)
+    axis.set_xlabel("bin of 1024 cycles")
+    axis.set_ylabel("dBc")
+    axis.set_ylim(-160, 5)
+    axis.grid(True, alpha=0.3)
+    save(fig, path, "make spectrum", run, software="python3 flow/long_records_table.py")
+    return True
+
+
+def main(argv):
+    if len(argv) not in (6, 7):
+        print("usage: python3 flow/long_records_table.py BENCH RUNS CORNER,CORNER,... RUN "
+              "SECONDS [PLOT]", file=sys.stderr)
+        return 2
+    bench, root, run, seconds = argv[1], Path(argv[2]), argv[4], argv[5]
+    corners = argv[3].split(",")
+    plot = Path(argv[6]) if len(argv) == 7 else None
+    if bench not in TITLES:
+        print(f"unknown bench {bench}", file=sys.stderr)
+        return 2
+
+    status_file = root / "status"
+    status = status_file.read_text().strip() if status_file.exists() else "not recorded"
+    results = {corner: figures(root / "spec" / bench / corner) for corner in corners}
+    names = []
+    for found in results.values():
+        names += [name for name in found if name not in names]
+
+    lines = [f"# {TITLES[bench]}", "",
+             f"Generated by flow/long_records_table.py from `signoff sim flow/long_records.toml "
+             f"{bench} --corner {','.join(corners)}` (make {bench}) on {run}. The run took "
+             f"{seconds} s of wall time on 8 cores, the model's fit at each corner included, "
+             f"and `signoff sim` exited with status {status}.", "", ABOUT[bench], ""]
+    if names:
+        lines.append("| figure | " + " | ".join(corners) + " |")
+        lines.append("|---|" + "---|" * len(corners))
+        for name in names:
+            lines.append(f"| {name} | " + " | ".join(cell(results[corner].get(name))
+                                                     for corner in corners) + " |")
+    else:
+        lines.append("No figure was printed at any corner.")
+    lines.append("")
+    table = root / "spec" / "table.md"
+    if table.exists():
+        lines += ["Rows of the configuration:", "", table.read_text().strip(), ""]
+    sys.stdout.write("\n".join(lines))
+
+    if plot is not None:
+        drawn = (linearity_plot(root, corners, plot, run) if bench == "linearity"
+                 else spectrum_plot(root, corners, plot, run) if bench == "spectrum" else False)
+        if not drawn:
+            print(f"no record to draw {plot} from", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
