@@ -53,13 +53,19 @@ def table(root, corners, run):
              "against the extracted transistors in the model bench's amplifier runs, given "
              "also where the check missed.", ""]
     if status.exists():
-        lines += [f"`signoff sim` exited with status {status.read_text().strip()}.", ""]
+        lines += [f"`signoff sim` exited with status {status.read_text().strip()}, which "
+                  "reflects the rows of the model bench as well (model_settle stands in "
+                  "signoff/pending); they are listed at the end.", ""]
     lines += [f"{len(corners) - len(misses)} of {len(corners)} points pass.",
               ("Points that miss: " + ", ".join(misses) + ".") if misses else
               "No point misses.", "",
               "| point | vdd (V) | temp (C) | check | transfer (%) | AC (%) | step current (%) "
               "| settle error (%) | parameters at a bound | message |",
               "|---|---|---|---|---|---|---|---|---|---|"] + rows
+    table_file = root / "spec" / "table.md"
+    if table_file.exists():
+        lines += ["", "Rows of the configuration at the same points:", "",
+                  table_file.read_text().strip()]
     return "\n".join(lines) + "\n", misses
 
 
@@ -68,9 +74,9 @@ def main(argv):
         print("usage: python3 flow/model_grid_table.py RUNS CORNER,CORNER,... RUN",
               file=sys.stderr)
         return 2
-    text, _ = table(Path(argv[1]), argv[2].split(","), argv[3])
+    text, misses = table(Path(argv[1]), argv[2].split(","), argv[3])
     sys.stdout.write(text)
-    return 0
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
