@@ -244,7 +244,9 @@ devices are the following.
    * - output
      - M6 less M10, less an output conductance that grows with the drive,
        plus the output current at rest against the output level with a
-       soft floor and ceiling
+       soft floor and ceiling; the conductance at rest is linear between
+       its values at the ends of the fitted window (0.25 V and 0.85 V) and
+       held at them outside, so it is positive wherever both are
 
 The capacitances are the mirror gates' (a floor that steps up as the mirror
 devices invert), the couplings of x1 into g4 and x2 into g3 (stepping up as
@@ -265,8 +267,13 @@ runs, at rest and at ten gate levels where the OTA puts the nets. Each law
 is fitted on its own data. The fitted model then runs the free deck and
 must meet the transistors' transfer within 10 %, their transconductance up
 to 30 MHz within 15 % and their step current within 6 % rms, or the bench
-fails. Last, the amplifier runs with the model in the OTA's place (ten
-charges from 0.04 to 0.4 pC) and with the transistors (three charges).
+fails. Every fitted parameter is bounded to its physical range, the same
+range that the module's ``from`` clause gives it, and a value outside fails
+the fit. ngspice reports a parameter outside its range as "out of bounds"
+and may carry on, so the bench fails on that message as on an error. Last,
+the amplifier runs with the model in the OTA's place (ten charges from 0.04
+to 0.4 pC), with the transistors (three charges) and on the fast view
+(section 6.2).
 
 .. include:: results/model.rst
 
@@ -276,12 +283,146 @@ its charge gain is linear to 0.01 % of the span. Its settling meets the
 13 % late at tt and 70 to 80 % late at the cold corners, where the
 transistors slew all the way to the settled level and the model releases
 its boost early and comes in from 27 mV above it (design notes, sections
-21, 22 and 31). The model must not be used for settling figures. The curve below shows the error of the 0.4 pC step in both views.
+21, 22 and 31). The row is marked out of reach in the specification's
+limits after three recorded attempts, the best worst corner being 44.9 %
+(design notes, section 22, attempt 4). It stays in ``signoff/pending`` and
+is still run and printed. The model must not be used for settling figures.
+The curve below shows the error of the 0.4 pC step in both views.
 
 .. figure:: settle_error.png
 
    Error of the 0.4 pC step against its settled level at tt, ss_cold and
    ff_hot, model dashed and extracted transistors solid.
+
+6.1 Fit over the ranges
+-----------------------
+
+The model was fitted at 30 points: typical transistors at 1.08, 1.14, 1.20,
+1.26 and 1.32 V, each at -20, 10, 27, 50 and 85 C, and the five corners
+(``make model-grid``, ``doc/results/model_grid.md``). A point passes only
+when the fitted model passes its own check. Every point passes on
+b96a62a. The largest residuals are 9.9 % of the transfer (ff_cold, against
+10 %), 6.5 % of the transconductance (tt at 1.08 V and 85 C, against 15 %)
+and 5.2 % rms of the step current (ff_cold, against 6 %). At every point
+the NMOS mirror's knee (``sharp_nmirror``) and the coupling of g3 to n3
+(``cgate_stack``) lie on their lower bounds, and at most points so does
+the cascode's coupling to vcp below inversion (``ccascode``). No output
+conductance lies on zero. The settle error over the grid runs from 0.1 %
+to 80.3 %, largest at -20 C (ff_cold, ss_cold and typical at 1.32 V).
+
+6.2 Fast view
+-------------
+
+The fast view is the whole amplifier with the OTA model and the clock
+generator as logic, the feedback block and the bias generator staying
+extracted transistors. ``make model`` writes the clock generator's logic
+view for tt, ss and ff (``python3 -m eupslew.logic_view``): one XSPICE gate
+for each of its 19 kit cells, with the rise and fall delay of the kit's
+Liberty tables at the cell's load and input transition (typical 1.20 V
+25 C for tt, slow 1.08 V 125 C for ss, fast 1.32 V -40 C for ff), bridges
+at half the supply on clk, rst_n and pd, and output bridges that ramp at
+the driving cell's transition. The non-overlap gap therefore comes from
+the delay cells' own delays. The view does not follow the supply or the
+temperature within a process, so its gap is 3.59 ns at every tt point.
+
+The model bench runs its ten charges on the fast view at every corner in
+CI. Its steps are held to those of the model bench's own view (the OTA
+model with the extracted clock generator) within 0.02 % of the span, in
+each step and in the nonlinearity, and its gaps from phi_int falling to
+phi_rst rising and to phi_rst_b falling at 2 ns or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - step, fast view less model bench's view
+     - at most 0.02 %
+     - 0.0016 %
+     - ss_cold
+   * - nonlinearity, fast view less model bench's view
+     - at most 0.02 %
+     - 0.0004 %
+     - ff_cold
+   * - phi_int falling to phi_rst rising
+     - at least 2 ns
+     - 2.40 ns
+     - ff_cold, ff_hot
+   * - phi_int falling to phi_rst_b falling
+     - at least 2 ns
+     - 2.36 ns
+     - ff_cold, ff_hot
+
+The figures are from ``signoff sim signoff/eupslew.toml model`` at the five
+corners on b96a62a.
+
+The fast view's speed was measured with the model bench's ten charges
+(43 us) on the extracted transistors and on the fast view side by side at
+tt, each on one ngspice thread, as process CPU time (user plus system) per
+simulated microsecond (``make speed``, ``doc/results/speed.md``, run on
+926c588). The fast view runs at 0.153 s per simulated microsecond against
+3.69 s for the transistors, 24.1 times faster. A 1024-cycle record (4.1 ms)
+thus takes about 10 CPU minutes, which the spectrum spreads over eight
+segments.
+
+6.3 Long records
+----------------
+
+The records too long for CI run on the fast view, with the model fitted at
+each corner first (``flow/long_records.toml``). In each, the model bench's
+ten charges also run on both views at each corner, and their steps and
+nonlinearity agree within 0.002 % of the span.
+
+The full linearity ramps the charge from 0 to 0.4 pC in 256 cycles and
+samples the output at phi_int's fall, where the ADC samples
+(``make linearity``, ``doc/results/linearity.md``, run on 2e3a5e2 in
+200 s of wall time on 8 cores). Its results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (V/pC)
+     - Integral nonlinearity (% of span)
+   * - tt
+     - 0.9938
+     - 0.0045
+   * - ss_cold
+     - 1.104
+     - 0.0033
+   * - ss_hot
+     - 1.102
+     - 0.033
+   * - ff_cold
+     - 0.9048
+     - 0.0042
+   * - ff_hot
+     - 0.9036
+     - 0.0061
+
+The gain follows the MIM capacitors' corner. At ss_hot the smallest charges
+lie up to 0.13 mV above the line, which the model bench's ten charges, the
+least being 0.04 pC, do not reach.
+
+.. figure:: linearity.png
+
+   Step less its least-squares line against charge, fast view, at the five
+   corners.
+
+The long spectrum runs 1024 cycles with a charge of 0.2 pC plus a coherent
+sine of 0.19 pC at bin 31, as eight segments of 128 cycles side by side,
+each after its own initial reset and with the sine's phase taken from the
+cycle index (``make spectrum``, ``doc/results/spectrum.md``, run on 3d07649
+at tt in 135 s of wall time on 8 cores). The fundamental of the sampled
+steps is 188.8 mV, the second harmonic -84.2 dBc, the third -114.5 dBc and
+the spurious-free dynamic range 84.2 dB. Transient runs hold no device
+noise, so the record shows distortion only.
+
+.. figure:: spectrum.png
+
+   Spectrum of the 1024 sampled steps at tt, fast view.
 
 7 Clock generator
 =================

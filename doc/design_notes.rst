@@ -720,3 +720,32 @@ other three corners. The model's step, its nonlinearity and its checks
 against the transistors (transfer within 9.9 %, AC within 6.3 %, step
 current within 5.2 % at the worst corners) still pass. No attempt was
 made on the model's release in this work.
+
+32 Bounded fit of the output conductance
+========================================
+
+The output current at rest was fitted as a quadratic in the output level,
+with a conductance gout in the middle and a slope gout_slope, and the
+conductances under drive gdrive_source and gdrive_sink had no lower bound.
+Each parameter could stay in its own range while the conductance turned
+negative inside the output range, and a negative gdrive_source had once
+stopped the model's check with a residual of several hundred times the
+transfer. The conductance at rest is now fitted at the two ends of the
+fitted window (gout_low at 0.25 V and gout_high at 0.85 V), each at zero or
+above, linear between them and held at its end values outside, and both
+drive conductances are bounded at zero. Every other fitted parameter got
+the same physical range in the fit and in the module's ``from`` clauses.
+
+The first fit with the drive conductances bounded started them on that
+bound, at zero, and the optimiser left them there (2e-10 against 0.096 and
+0.23 of the known answers of ``tests/test_model.py``). Starting from 0.5
+inside the range recovers both. On the present sizes the point of the
+earlier failure (typical, 1.14 V, 50 C) fits with gdrive_source at 0.11 and
+passes its check with 3.5 % of the transfer, so the bound holds no fit
+there. The fits at the five corners give the same model_settle figures as
+before the bounds (``signoff sim signoff/eupslew.toml model`` on b96a62a).
+
+ngspice 45 rejects an OSDI model with a parameter outside its range at
+setup, prints "Parameter ... is out of bounds!" and runs the rest of the
+control script, so a deck could go on to write stale or empty results. The
+model bench fails on that message before it looks at the exit code.

@@ -503,3 +503,87 @@ reading and concern the power-down and the stretch slope.
        (22.4 % to 69.7 %) and ff_cold (53.7 % to 80.3 %), so the condition
        is not met at the cold corners.
      - open
+
+8 Findings on the model as a fast view
+======================================
+
+M1 to M5 came from a reading of the plan to run the long records on the
+model, against the landed model, fit and clock generator. Nothing was
+simulated in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - serious
+     - The kit's cell models have zero delay and the bridges only shape
+       edges, so a logic view would release phi_int falling and phi_rst
+       rising at the same instant, the gap code would read 0 ns, and a
+       check that the phases never overlap would pass on coincident edges.
+     - The logic view is made of XSPICE gates, one a kit cell, each with
+       the rise and fall delay of the kit's Liberty at its load and input
+       transition (``eupslew/logic_view.py``).
+     - Rows ``fast_view_gap`` and ``fast_view_gap_b`` of the model bench at
+       the five corners in CI (2.40 ns and 2.36 ns at ff_cold and ff_hot,
+       ``signoff sim signoff/eupslew.toml model`` on b96a62a), the same rows
+       of each long record, and the logic view's own testbench in
+       ``tests/test_logic_view.py``.
+     - covered
+   * - M2
+     - serious
+     - At 20 times the transistor rate a 1024-cycle spectrum would take
+       848 s on one thread plus the fit, over the 15-minute target, and a
+       speed read as wall time would hide the Icarus route's own thread.
+     - The spectrum runs as eight segments of 128 cycles side by side, each
+       after its own initial reset. The speed is each run's own CPU time
+       (user plus system, from ``os.wait4``) per simulated microsecond,
+       both runs of the same deck side by side.
+     - ``make speed`` on 926c588: 24.1 times the transistors, 0.153 s per
+       simulated microsecond (row ``fast_view_speed``). ``make spectrum``
+       on 3d07649 in 135 s and ``make linearity`` on 2e3a5e2 in 200 s of
+       wall time, fits included.
+     - covered
+   * - M3
+     - serious
+     - The fast view was compared only at tt and only within the 0.2 % of
+       model_step, the whole nonlinearity limit.
+     - Both views run the model bench's ten charges at each corner that a
+       long record runs, held within 0.02 % of the span in each step and
+       in the nonlinearity.
+     - Rows ``fast_view_step`` and ``fast_view_nonlinearity`` of the model
+       bench at the five corners in CI (0.0016 % and 0.0004 % at worst),
+       and the same rows of ``make linearity`` and ``make spectrum``.
+     - covered
+   * - M4
+     - serious
+     - The sampler, the integral nonlinearity, the spectrum, the speed
+       ratio and the grid had no tests, and the cycle code stops on a
+       ramp's zero-charge cycle.
+     - ``eupslew/records.py`` finds the cycles from phi_int alone and
+       holds the sampler, the linearity, the spectrum and the speed ratio.
+     - ``tests/test_records.py`` (known answers, both orders of H2 and H3,
+       a swapped phase, the ratio the wrong way round, truncated raw files)
+       and ``tests/test_long_records.py`` (the record plans, the grid
+       table, the fast view without its logic view); ``tests/test_model.py``
+       for the bounds.
+     - covered
+   * - M5
+     - serious
+     - The optimiser reports success with a parameter on a bound, the
+       output conductance could turn negative with each parameter in its
+       range, and ngspice carries on after "out of bounds".
+     - Every fitted parameter is bounded as in the module's ``from``
+       clauses, the conductance is fitted at both ends of the window at
+       zero or above, a grid point passes only on the model's own check
+       with its parameters on a bound listed, and the bench fails on "out
+       of bounds" (design notes, section 32).
+     - ``make model-grid`` on b96a62a (``doc/results/model_grid.md``): 30
+       of 30 points pass; ``tests/test_model.py``.
+     - covered

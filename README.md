@@ -73,7 +73,20 @@ The datasheet, `doc/datasheet.rst`, lists every row with its least, typical and 
 
 The sizes for the stretch slope (design notes, section 28) take the peak slopes over 4 V/us at every corner for 1.1 uW more at tt. Every locked row keeps its margin, or 20% of its limit where the margin is larger, but for the lower end of the step over the MIM tolerance, which lies 0.04 mV lower (361.88 mV against 361.92 mV), at the transient's relative tolerance of 1e-4 of the step; both ends of that row move with the open-loop gain the same way.
 
-Two rows are not met and stand in `signoff/pending`. The clock generator's own supply row is missed at ff_hot by the power-down flip-flop's leakage (0.410 uA against 0.4 uA, design notes, section 30). The model's settling lies within 15% of the transistors' at ss_hot (4.3%) and ff_hot (7.9%), 13.5% late at tt and 70% to 80% late at the cold corners. There the shorter mirrors let the transistors slew all the way to the settled level, while the model releases its boost early and comes in from 27 mV above it (design notes, section 31). Against c919869 the error is smaller at tt, ss_hot and ff_hot and larger at ss_cold and ff_cold. The model's step agrees with the transistors' within 0.013% of the span, and its nonlinearity stays at 0.006%. The mismatch run of the step bench (`make mismatch-step`), the crossings (`make crossings`) and the application bench (`make application`) ran on earlier trees (the first two with only the OTA and the bias generator drawn, the last on f72a0dc) and were not run again on these sizes; their tables in `doc/results/` name their runs. The supply rejection (`make psrr`, `doc/results/psrr.md`) ran on 85b52d7: -30.5 dB at worst from 1 kHz to 10 MHz.
+Two rows are not met and stand in `signoff/pending`. The clock generator's own supply row is missed at ff_hot by the power-down flip-flop's leakage (0.410 uA against 0.4 uA, design notes, section 30). The model's settling lies within 15% of the transistors' at ss_hot (4.3%) and ff_hot (7.9%), 13.5% late at tt and 70% to 80% late at the cold corners. There the shorter mirrors let the transistors slew all the way to the settled level, while the model releases its boost early and comes in from 27 mV above it (design notes, section 31). Against c919869 the error is smaller at tt, ss_hot and ff_hot and larger at ss_cold and ff_cold. The specification's limits mark model_settle as out of reach after three recorded attempts, the best worst corner being 44.9% (design notes, section 22, attempt 4); it is still run and printed. The model's step agrees with the transistors' within 0.013% of the span, and its nonlinearity stays at 0.006%. The mismatch run of the step bench (`make mismatch-step`), the crossings (`make crossings`) and the application bench (`make application`) ran on earlier trees (the first two with only the OTA and the bias generator drawn, the last on f72a0dc) and were not run again on these sizes; their tables in `doc/results/` name their runs. The supply rejection (`make psrr`, `doc/results/psrr.md`) ran on 85b52d7: -30.5 dB at worst from 1 kHz to 10 MHz.
+
+### Fast view and long records
+
+The fast view is the whole amplifier with the OTA model and the clock generator as XSPICE logic carrying the kit's Liberty delays, the feedback block and the bias generator staying extracted transistors. It runs the records too long for CI. The figures below name their runs; each record's table is in `doc/results/`.
+
+| figure | result | run |
+|---|---|---|
+| model fit passing its own check over 30 points of supply, temperature and corner | 30 of 30 | `make model-grid` on b96a62a |
+| fast view's step and nonlinearity against the model bench's view, ten charges | within 0.0016% and 0.0004% of the span at the five corners | `signoff sim signoff/eupslew.toml model` on b96a62a |
+| fast view's gap, phi_int falling to phi_rst rising and to phi_rst_b falling | 2.40 ns and 2.36 ns at worst (ff) | same |
+| fast view's speed against the extracted transistors, CPU time per simulated us | 24.1 times (0.153 s against 3.69 s) | `make speed` on 926c588 |
+| integral nonlinearity of a 256-charge ramp sampled at phi_int's fall | 0.033% of the span at worst (ss_hot) | `make linearity` on 2e3a5e2, 200 s |
+| 1024-cycle coherent spectrum at tt (distortion only) | H2 -84.2 dBc, H3 -114.5 dBc, SFDR 84.2 dB | `make spectrum` on 3d07649, 135 s |
 
 ## Layout
 
@@ -122,7 +135,7 @@ The tests (the layout and the macro from their scripts, the model compiled by Op
 
     make test
 
-`make gds` draws the three KLayout cells, takes the clock generator's GDS from the flow where its sources have changed, assembles the macro, writes its LEF abstract, extracts the four blocks and the macro with `signoff extract`, and writes the top-level wire loads that the benches include (`python3 -m eupslew.wires`, into `build/wires/`, never committed). `make model` compiles the Verilog-A model and writes the clock generator's logic view for tt, ss and ff (`python3 -m eupslew.logic_view`, into `build/model/`, never committed), `make logic` runs the clock generator's Icarus bench, `make flow` takes the clock generator through ORFS into `build/flow`, `make xschem` netlists the xschem testbench into `build/xschem`, and `make datasheet` draws the datasheet's plots and table from the last run of `make signoff`. `make corners` runs the step bench at the five corners, `make boost` the OTA's large-signal bench, `make crossings` each block's shortest bench, the step bench and the model bench at the crossings and at two points inside the ranges (about 15 minutes on 8 cores), `make mismatch-step` the step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and ss_cold (about 20 minutes on 4 cores), `make application` the step bench into an ADC track-and-hold at the five corners, and `make psrr` the supply rejection bench of the integrate phase at the five corners, with its table in `doc/results/psrr.md` and its curves in `doc/psrr.png`; the last three are kept out of CI. KLayout, with the kit's PCell library under `$PDK_ROOT`, draws the layout, and xschem netlists the testbench.
+`make gds` draws the three KLayout cells, takes the clock generator's GDS from the flow where its sources have changed, assembles the macro, writes its LEF abstract, extracts the four blocks and the macro with `signoff extract`, and writes the top-level wire loads that the benches include (`python3 -m eupslew.wires`, into `build/wires/`, never committed). `make model` compiles the Verilog-A model and writes the clock generator's logic view for tt, ss and ff (`python3 -m eupslew.logic_view`, into `build/model/`, never committed), `make logic` runs the clock generator's Icarus bench, `make flow` takes the clock generator through ORFS into `build/flow`, `make xschem` netlists the xschem testbench into `build/xschem`, and `make datasheet` draws the datasheet's plots and table from the last run of `make signoff`. `make corners` runs the step bench at the five corners, `make boost` the OTA's large-signal bench, `make crossings` each block's shortest bench, the step bench and the model bench at the crossings and at two points inside the ranges (about 15 minutes on 8 cores), `make mismatch-step` the step bench with 20 fixed mismatch seeds at ff_hot, ss_hot and ss_cold (about 20 minutes on 4 cores), `make application` the step bench into an ADC track-and-hold at the five corners, and `make psrr` the supply rejection bench of the integrate phase at the five corners, with its table in `doc/results/psrr.md` and its curves in `doc/psrr.png`; the last three are kept out of CI. Also kept out of CI, each with its table in `doc/results/`, `make model-grid` fits the model at 30 points of the ranges and records its check, `make linearity` ramps the charge over 256 cycles on the fast view at the five corners, `make spectrum` runs a 1024-cycle coherent sine at tt and `make speed` times the fast view against the transistors; each runs in under 5 minutes on 8 cores, the grid in about 20. KLayout, with the kit's PCell library under `$PDK_ROOT`, draws the layout, and xschem netlists the testbench.
 
 ## Repository
 
@@ -134,8 +147,8 @@ The tests (the layout and the macro from their scripts, the model compiled by Op
 | `rtl/`, `tb/` | the clock generator's SystemVerilog netlist and its self-checking Icarus testbench |
 | `layout/` | KLayout scripts of the drawn blocks and of the macro, their shared helpers, the LEF writer, the rule script and the picture generator |
 | `xschem/` | the macro's symbol, a testbench that the tests netlist in batch and run at tt, and its xschemrc |
-| `eupslew/` | the raw file reader, the measurement of the step, start-up, range and both power-down benches (`measure.py`), the model's equations and fit (`model_fit.py`) and the model bench (`model.py`), the sampler, linearity, spectrum and speed measures of the model's long records (`records.py`), the coupling figure of an extracted netlist, the generator of the top-level wire loads (`wires.py`), the datasheet's plots and table, and the supply rejection plot (`psrr.py`) |
+| `eupslew/` | the raw file reader, the measurement of the step, start-up, range and both power-down benches (`measure.py`), the model's equations and fit (`model_fit.py`) and the model bench (`model.py`), the sampler, linearity, spectrum and speed measures of the model's long records (`records.py`), the clock generator's logic view (`logic_view.py`) and the long-record benches on the fast view (`long_records.py`), the coupling figure of an extracted netlist, the generator of the top-level wire loads (`wires.py`), the datasheet's plots and table, and the supply rejection plot (`psrr.py`) |
 | `tests/` | pytest suite of the measurements, the model fit, the wire loads, the datasheet table, the rule script and the xschem testbench, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the amplifier and of each drawn block, the locked limits and the pending list |
-| `flow/` | the clock generator's ORFS configuration (floorplan, supply grid and pin places), SDC and flow script, the mismatch, crossing and application configurations of the step bench, the configuration of the supply rejection bench and the crossing table's generator |
+| `flow/` | the clock generator's ORFS configuration (floorplan, supply grid and pin places), SDC and flow script, the mismatch, crossing and application configurations of the step bench, the configuration of the supply rejection bench, the model grid and the long records, and the generators of their tables |
 | `doc/` | datasheet, design review, design notes, plots and recorded results |
