@@ -13,6 +13,7 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 USAGE = "usage: python3 -m eupslew.logic_view [--netlist FILE] [--liberty-folder DIR] OUTDIR"
@@ -226,14 +227,14 @@ def bracket(axis, value):
 # Library of the used cells
 # ------------------------------------------------------------------------------
 
+@dataclass
 class Arc:
     """One timing arc to an output pin, its tables in the Liberty's units."""
 
-    def __init__(self, related, sense, kind, tables):
-        self.related = related
-        self.sense = sense
-        self.kind = kind
-        self.tables = tables
+    related: str
+    sense: str
+    kind: str
+    tables: dict
 
     def input_edge(self, output_edge):
         """Edge of the related pin that makes this output edge."""
@@ -330,12 +331,12 @@ def slew_span(library, source):
 # Netlist reader
 # ------------------------------------------------------------------------------
 
+@dataclass
 class Instance:
-    def __init__(self, name, cell, pins, line):
-        self.name = name
-        self.cell = cell
-        self.pins = pins
-        self.line = line
+    name: str
+    cell: str
+    pins: dict
+    line: str
 
 
 def kit_pin_orders(cells, pdk_root):

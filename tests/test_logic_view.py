@@ -72,24 +72,18 @@ def test_view_holds_every_cell_and_port(views, process):
     assert sorted(ports) == sorted((*SUPPLIES, *INPUTS, *OUTPUTS))
 
 
-def test_unknown_cell_fails(tmp_path):
-    run = run_generator("--netlist", CASES / "clkgen_unknown_cell.spice", tmp_path / "out")
+@pytest.mark.parametrize("option, case, messages", [
+    ("--netlist", "clkgen_unknown_cell.spice",
+     ["cell type sg13g2_xnor2_1 of xparity is not known"]),
+    ("--netlist", "clkgen_unparsed_line.spice", ["cannot parse", "rdummy"]),
+    ("--liberty-folder", "liberty_typical_only",
+     ["sg13g2_stdcell_slow_1p08V_125C.lib is missing"]),
+])
+def test_bad_input_fails(tmp_path, option, case, messages):
+    run = run_generator(option, CASES / case, tmp_path / "out")
     assert run.returncode != 0
-    assert "cell type sg13g2_xnor2_1 of xparity is not known" in run.stderr
-    assert not (tmp_path / "out").exists()
-
-
-def test_unparsed_line_fails(tmp_path):
-    run = run_generator("--netlist", CASES / "clkgen_unparsed_line.spice", tmp_path / "out")
-    assert run.returncode != 0
-    assert "cannot parse" in run.stderr and "rdummy" in run.stderr
-    assert not (tmp_path / "out").exists()
-
-
-def test_missing_liberty_fails(tmp_path):
-    run = run_generator("--liberty-folder", CASES / "liberty_typical_only", tmp_path / "out")
-    assert run.returncode != 0
-    assert "sg13g2_stdcell_slow_1p08V_125C.lib is missing" in run.stderr
+    for message in messages:
+        assert message in run.stderr
     assert not (tmp_path / "out").exists()
 
 
