@@ -131,8 +131,10 @@ every transistor row is simulated on their extracted layouts (capacitance
 only), joined by the top-level wire loads that ``make gds`` takes from the
 extraction of the whole macro. The Netlist column names what each row ran
 on: extracted for the transistor rows, model for the nonlinearity, model
-against extracted for the model's settling and step, Icarus for the clock
-generator's logic bench and flow for its routed timing.
+against extracted for the model's settling and step, fast view for its
+gaps and fast view against model for its agreement with the model bench's
+view (section 6.2), Icarus for the clock generator's logic bench and flow
+for its routed timing.
 
 .. include:: results/characteristics.rst
 

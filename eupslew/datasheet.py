@@ -274,12 +274,17 @@ def block_names(cells):
 # Benches that simulate no cell of the library, by what they run on
 OWN_VIEWS = {"clkgen_tb": "Icarus", "clkgen_flow": "flow"}
 
-# Figures of the model bench that the model gives alone
-MODEL_ONLY = {"model.nonlinearity_pct"}
+# Figures of the model bench that do not compare the model with the transistors
+MODEL_VIEWS = {"model.nonlinearity_pct":           "model",
+               "model.fast_step_error_pct":        "fast view against model",
+               "model.fast_nonlinearity_error_pct": "fast view against model",
+               "model.fast_gap_ns":                "fast view",
+               "model.fast_gap_b_ns":              "fast view"}
 
 
 def netlist_label(row, recorded, blocks):
-    """What a row ran on: extracted, model, model against extracted, Icarus or flow.
+    """What a row ran on: extracted, model, model against extracted, the fast view,
+    Icarus or flow.
 
     signoff records "schematic" for a bench that holds any cell without a layout,
     and "configured" for one whose cells all come from their layouts, or that
@@ -296,8 +301,8 @@ def netlist_label(row, recorded, blocks):
         raise DatasheetError(f"row {row['name']} ran on the netlist '{recorded}', but bench "
                              f"{bench} holds the extracted cells {extracted or 'none'} and the "
                              f"schematic cells {plain or 'none'}")
-    if row["figure"] in MODEL_ONLY:
-        return "model"
+    if row["figure"] in MODEL_VIEWS:
+        return MODEL_VIEWS[row["figure"]]
     if not plain:
         view = "extracted"
     elif not extracted:
