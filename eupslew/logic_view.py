@@ -10,13 +10,12 @@
 # XSPICE gate holds one rise and one fall delay and the shorter one keeps the
 # modelled non-overlap no longer than the real one.
 
+import argparse
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-
-USAGE = "usage: python3 -m eupslew.logic_view [--netlist FILE] [--liberty-folder DIR] OUTDIR"
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "eupslew_clkgen.spice"
@@ -442,12 +441,12 @@ def net_loads(instances, library):
     return loads
 
 
+@dataclass
 class Edge:
     """Delay and output transition of one arc and output edge, in the Liberty's time unit."""
 
-    def __init__(self, delay, transition):
-        self.delay = delay
-        self.transition = transition
+    delay: float
+    transition: float
 
 
 def fastest(arcs):
@@ -675,26 +674,13 @@ def generate(outdir, netlist=NETLIST, liberty_folder=None, pdk_root=None):
 
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    options = {"--netlist": NETLIST, "--liberty-folder": None}
-    positional = []
-    while args:
-        word = args.pop(0)
-        if word in options:
-            if not args:
-                print(f"error: {word} needs a value\n{USAGE}", file=sys.stderr)
-                return 2
-            options[word] = args.pop(0)
-        elif word.startswith("-"):
-            print(f"error: unknown option {word}\n{USAGE}", file=sys.stderr)
-            return 2
-        else:
-            positional.append(word)
-    if len(positional) != 1:
-        print(USAGE, file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m eupslew.logic_view")
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--liberty-folder", default=None)
+    parser.add_argument("outdir")
+    args = parser.parse_args(argv)
     try:
-        written = generate(positional[0], options["--netlist"], options["--liberty-folder"])
+        written = generate(args.outdir, args.netlist, args.liberty_folder)
     except LogicViewError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,11 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from eupslew import model
-from eupslew.measure import MeasureError, format_figure
-from eupslew.model_fit import ModelError, fit_folder
-from eupslew.raw import RawError, read_raw
-from eupslew.records import (Speed, check_speed, linearity, sample_record, spectrum,
-                             speed_ratio)
+from eupslew.raw import read_raw
+from eupslew.records import linearity, sample_record, spectrum, speed_ratio
 
 # ------------------------------------------------------------------------------
 # Records
@@ -28,7 +25,6 @@ SEGMENT_CYCLES   = 128
 SINE_BIN         = 31          # odd, so prime to the 1024 cycles
 SINE_MIDDLE      = 0.2e-12     # C
 SINE_AMPLITUDE   = 0.19e-12    # C, 95% of half the span
-LEAST_SPEED      = 20
 
 USAGE = """usage: python3 -m eupslew.long_records linearity|spectrum|speed
   (a signoff command bench: the model is fitted at the corner first)"""
@@ -74,14 +70,10 @@ def sine_charges():
 
 def fitted(corner):
     """The OTA model fitted at the corner and passed by its own check."""
-    characterisation = corner.folder / "characterisation"
-    model.characterise(characterisation, corner.header, corner.netlist, corner.vdd, corner.vcm)
-    parameters = fit_folder(characterisation, corner.vdd, corner.vcm, corner.temperature)
-    (corner.folder / "ota_fit.model").write_text(parameters.card() + "\n")
-    model.simulate(corner.folder / "check", "free.sp",
-                   model.free_deck(corner.header, corner.netlist, corner.vdd, corner.vcm,
-                                   parameters))
-    return parameters, model.check_model(characterisation, corner.folder / "check")
+    parameters, residuals = model.fit_at(corner.folder, corner.header, corner.netlist,
+                                         corner.vdd, corner.vcm, corner.temperature)
+    model.check_residuals(residuals)
+    return parameters, residuals
 
 
 def deck(corner, view, charges, parameters=None, logic=True):
@@ -176,25 +168,11 @@ def speed_bench(corner):
     figures = {"transistor_cpu_s": usage["transistors.sp"], "fast_cpu_s": usage["fast.sp"],
                "transistor_rate_s_per_us": speed.transistor_rate,
                "fast_rate_s_per_us": speed.fast_rate, "speed_ratio": speed.ratio}
-    figures.update(fast_gaps(corner, charges))
+    figures.update(model.fast_gaps(model.cycles_of(corner.folder / "fast.raw", charges)))
     return figures
 
 
-def speed_verdict(figures):
-    """The speed bench fails below the least ratio, once its figures are printed."""
-    check_speed(Speed(figures["transistor_rate_s_per_us"], figures["fast_rate_s_per_us"],
-                      figures["speed_ratio"]), LEAST_SPEED)
-
-
-def fast_gaps(corner, charges):
-    """The fast view's gaps in the speed run."""
-    cycles = model.cycles_of(corner.folder / "fast.raw", charges)
-    return {"fast_gap_ns": 1e9 * min(cycle["gap"] for cycle in cycles),
-            "fast_gap_b_ns": 1e9 * min(cycle["gap_b"] for cycle in cycles)}
-
-
-BENCHES = {"linearity": (linearity_bench, None), "spectrum": (spectrum_bench, None),
-           "speed": (speed_bench, speed_verdict)}
+BENCHES = {"linearity": linearity_bench, "spectrum": spectrum_bench, "speed": speed_bench}
 
 
 def main(argv=None):
@@ -205,17 +183,8 @@ def main(argv=None):
     if len(args) != 1 or args[0] not in BENCHES:
         print(USAGE, file=sys.stderr)
         return 2
-    bench, verdict = BENCHES[args[0]]
-    try:
-        figures = bench(corner_from_environment())
-        for name, value in figures.items():
-            print(format_figure(name, value))
-        if verdict is not None:
-            verdict(figures)
-    except (ModelError, MeasureError, RawError) as error:
-        print(f"eupslew.long_records: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return model.run_command("eupslew.long_records",
+                             lambda: BENCHES[args[0]](corner_from_environment()))
 
 
 if __name__ == "__main__":

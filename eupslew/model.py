@@ -356,20 +356,25 @@ def cycles_of(path, charges):
     """
     plot = read_raw(path)
     with measuring(plot):
-        figures = []
-        for reset in ("v(phi_rst)", "v(phi_rst_b_inverted)"):
-            edges = find_edges(plot, "v(mark)", reset)
-            cycles = checked_cycles(edges, len(charges))
-            if len(cycles) != len(charges):
-                raise MeasureError(f"found {len(cycles)} cycles with an excitation for "
-                                   f"{len(charges)} charges")
-            time = plot.time
-            out = plot.vector("v(out)")
-            initial = initial_level(time, out, edges, cycles)
-            figures.append([cycle_figures(time, out, cycle, initial) for cycle in cycles])
-        for cycle, inverted in zip(*figures):
-            cycle["gap_b"] = inverted["gap"]
-        return figures[0]
+        edges = find_edges(plot, "v(mark)")
+        cycles = checked_cycles(edges, len(charges))
+        if len(cycles) != len(charges):
+            raise MeasureError(f"found {len(cycles)} cycles with an excitation for "
+                               f"{len(charges)} charges")
+        time = plot.time
+        out = plot.vector("v(out)")
+        initial = initial_level(time, out, edges, cycles)
+        figures = [cycle_figures(time, out, cycle, initial) for cycle in cycles]
+
+        # The same gap code on phi_rst_b turned over
+        inverted = checked_cycles(find_edges(plot, "v(mark)", "v(phi_rst_b_inverted)"),
+                                  len(charges))
+        if len(inverted) != len(charges):
+            raise MeasureError(f"found {len(inverted)} cycles on phi_rst_b for "
+                               f"{len(charges)} charges")
+        for cycle, other in zip(figures, inverted):
+            cycle["gap_b"] = other.rst_rise - other.int_fall
+        return figures
 
 
 # ------------------------------------------------------------------------------
@@ -427,16 +432,22 @@ def fast_figures(fast_cycles, model_cycles):
     model_steps = [cycle["step"] for cycle in model_cycles]
     charges = coulombs(MODEL_CHARGES_FC)
     fast_nonlinearity = nonlinearity_pct(charges, fast_steps)
-    return {
+    figures = {
         "fast_step_error_pct":         100 * max(abs(fast - model) for fast, model
                                                  in zip(fast_steps, model_steps)) / SPAN,
         "fast_nonlinearity_pct":       fast_nonlinearity,
         "fast_nonlinearity_error_pct": abs(fast_nonlinearity
                                            - nonlinearity_pct(charges, model_steps)),
-        "fast_gap_ns":                 1e9 * min(cycle["gap"] for cycle in fast_cycles),
-        "fast_gap_b_ns":               1e9 * min(cycle["gap_b"] for cycle in fast_cycles),
         "model_gap_ns":                1e9 * min(cycle["gap"] for cycle in model_cycles),
     }
+    figures.update(fast_gaps(fast_cycles))
+    return figures
+
+
+def fast_gaps(cycles):
+    """The fast view's least gaps from phi_int falling to phi_rst and phi_rst_b."""
+    return {"fast_gap_ns":   1e9 * min(cycle["gap"] for cycle in cycles),
+            "fast_gap_b_ns": 1e9 * min(cycle["gap_b"] for cycle in cycles)}
 
 
 # Fitted values printed with the figures, in the datasheet's units
@@ -522,6 +533,16 @@ def run_bench():
         (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
+def fit_at(folder, header, netlist, vdd, vcm, temperature):
+    """The model fitted at a corner, and the residuals of its check, not yet judged."""
+    characterisation = folder / "characterisation"
+    characterise(characterisation, header, netlist, vdd, vcm)
+    parameters = fit_folder(characterisation, vdd, vcm, temperature)
+    (folder / "ota_fit.model").write_text(parameters.card() + "\n")
+    simulate(folder / "check", "free.sp", free_deck(header, netlist, vdd, vcm, parameters))
+    return parameters, model_residuals(characterisation, folder / "check")
+
+
 def fit_and_compare(folder, header, netlist, process, vdd, vcm, temperature, csens, fclk,
                     record):
     """Fit at this corner, check the fit, and run both views of the amplifier.
@@ -529,15 +550,9 @@ def fit_and_compare(folder, header, netlist, process, vdd, vcm, temperature, cse
     A model that misses its check still runs the amplifier, so that its settling
     is on record, and fails at the end.
     """
-    characterisation = folder / "characterisation"
-    characterise(characterisation, header, netlist, vdd, vcm)
-    parameters = fit_folder(characterisation, vdd, vcm, temperature)
-    (folder / "ota_fit.model").write_text(parameters.card() + "\n")
+    parameters, residuals = fit_at(folder, header, netlist, vdd, vcm, temperature)
     record.update(fitted=True, parameters=asdict(parameters),
                   at_bound=checked_bounds(parameters))
-    check = folder / "check"
-    simulate(check, "free.sp", free_deck(header, netlist, vdd, vcm, parameters))
-    residuals = model_residuals(characterisation, check)
     record["figures"].update(residuals)
     try:
         check_residuals(residuals)
@@ -578,10 +593,15 @@ def main(argv=None):
     if args:
         print("usage: python3 -m eupslew.model   (as a signoff command bench)", file=sys.stderr)
         return 2
+    return run_command("eupslew.model", run_bench)
+
+
+def run_command(program, bench):
+    """Figures of a command bench printed, or its error; the exit code signoff reads."""
     try:
-        figures = run_bench()
+        figures = bench()
     except (ModelError, MeasureError, RawError) as error:
-        print(f"eupslew.model: error: {error}", file=sys.stderr)
+        print(f"{program}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(format_figure(name, value))

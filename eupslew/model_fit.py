@@ -367,9 +367,10 @@ def fit_level(vout, current, window):
 
     start = [intercept, -slope, -slope, -20 * slope, vout[0] + 0.1, 0.05, -20 * slope,
              vout[-1] - 0.1, 0.05]
-    lower, upper = bounds_of(*LEVEL_NAMES,
-                             lower=[-np.inf, 0, 0, 0, vout[0] - 0.5, 0, 0, vmid, 0],
-                             upper=[np.inf] * 4 + [vmid] + [np.inf] * 2 + [vout[-1] + 0.5, np.inf])
+    # The floor's knee lies below the middle and the ceiling's above it
+    lower, upper = bounds_of(*LEVEL_NAMES)
+    lower[4], upper[4] = max(lower[4], vout[0] - 0.5), min(upper[4], vmid)
+    lower[7], upper[7] = max(lower[7], vmid), min(upper[7], vout[-1] + 0.5)
     start = list(np.clip(start, lower, upper))
     given = (vmid, window[0], window[1])
     scale = np.abs(current) + 0.1 * np.abs(current).max()

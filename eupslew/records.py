@@ -251,14 +251,6 @@ def speed_ratio(transistor_cpu, transistor_simulated, fast_cpu, fast_simulated):
     return Speed(transistor, fast, transistor / fast)
 
 
-def check_speed(speed, least):
-    """The speed itself, or MeasureError where its ratio lies below least."""
-    if not speed.ratio >= least:
-        raise MeasureError(f"the fast view runs {speed.ratio:.4g} times faster than the "
-                           f"transistors, need at least {least:g}")
-    return speed
-
-
 def run_side_by_side(commands, cwd=None, logs=None):
     """Run the commands at once and return the CPU seconds (user + system) of each.
 

@@ -79,14 +79,6 @@ def test_segments_carry_the_phase_of_the_cycle_index():
     assert third[0] == pytest.approx(0.2e-12 + 0.19e-12 * np.sin(phase))
 
 
-def test_speed_verdict_fails_below_twenty():
-    figures = {"transistor_rate_s_per_us": 4.1, "fast_rate_s_per_us": 0.25, "speed_ratio": 16.4}
-    with pytest.raises(Exception, match="at least 20"):
-        long_records.speed_verdict(figures)
-    figures.update(fast_rate_s_per_us=0.15, speed_ratio=4.1 / 0.15)
-    long_records.speed_verdict(figures)
-
-
 def test_long_record_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert long_records.main(["linearity"]) == 1

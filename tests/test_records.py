@@ -9,7 +9,7 @@ import pytest
 
 from eupslew.measure import MeasureError
 from eupslew.raw import RawError, read_raw
-from eupslew.records import (RESET_GUARD, SPAN, check_speed, folded_bin, linearity,
+from eupslew.records import (RESET_GUARD, SPAN, folded_bin, linearity,
                              run_side_by_side, sample_record, spectrum, speed_ratio)
 from synthetic import PHASE_EDGE, V_RESET, VDD, Cycle, plot_bytes, pulses, step_bench, write_raw
 
@@ -281,14 +281,14 @@ def test_known_rates():
     assert speed.transistor_rate == pytest.approx(30.0, rel=1e-12)
     assert speed.fast_rate == pytest.approx(0.15, rel=1e-12)
     assert speed.ratio == pytest.approx(200.0, rel=1e-12)
-    assert check_speed(speed, 20) is speed
 
 
-def test_swapped_runs_fail_the_check():
+def test_swapped_runs_read_below_the_least_ratio():
+    # The row fast_view_speed holds the ratio at 20 or more, so runs given the
+    # wrong way round must read far below it.
     speed = speed_ratio(12.0, 80e-6, 1200.0, 40e-6)
     assert speed.ratio == pytest.approx(1 / 200, rel=1e-12)
-    with pytest.raises(MeasureError, match="need at least 20"):
-        check_speed(speed, 20)
+    assert speed.ratio < 20
 
 
 @pytest.mark.parametrize("simulated", [0.0, -40e-6, float("nan")])
