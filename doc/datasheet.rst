@@ -64,7 +64,8 @@ The top level ``eupslew_csa`` has the pins below.
      - 250 kHz clock, high for the reset phase
    * - rst_n
      - input
-     - asynchronous reset, low holds the reset switch closed
+     - asynchronous reset, low holds the reset switch closed (release:
+       section 3)
    * - pd
      - input
      - power-down, active high, taken at the rising edge of clk (section 8)
@@ -86,8 +87,10 @@ phi_int at its pin to the opening of its sampling switch, must therefore
 stay below 2 ns. The sensor driver must be timed from clk, never from
 phi_int, and must hold its level until the reset switch has closed (the
 benches return it 1 us after the clock rises). rst_n low holds the reset
-phase whatever clk does. pd high powers the amplifier down from the next
-rising edge of clk (section 8).
+phase whatever clk does. Release rst_n while clk is high: released while
+clk is low, it opens a short integrate phase at once, whose sample is not
+valid. pd high powers the amplifier down from the next rising edge of clk
+(section 8).
 
 The timing figures below come from the transistor benches of the run named
 in section 4.
@@ -503,8 +506,11 @@ to vss, which turns off the tail and every branch of the bias generator.
 The mirror gates, the cascode gates and the replica level are parked at
 their rails, and out is held at vss, so the reset switch holds in at vss
 as well. A reference left on by the microcontroller flows into vss through
-the iref pin (1 uA), and it should be switched off with pd where that
-current matters. The supply current below excludes it.
+the iref pin (1 uA). Where that current matters, the reference can be
+switched off from the rising edge of clk that takes pd, and must be on
+again by the time pd falls. Switched off together with pd during an
+integrate phase, it starves that phase, and its sample fails the 1 mV
+settling. The supply current below excludes the reference.
 
 The power-down bench (``benches/powerdown.sp``) raises pd in the middle of
 the third integrate phase, holds it for three cycles and lowers it in the

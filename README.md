@@ -36,9 +36,9 @@ The top level `eupslew_csa` has the pins below.
 
 ## Operation
 
-The clock is 250 kHz with a 50% duty cycle. While clk is high the reset switch shorts out to in, and the output returns to the reset level (vcm plus the OTA offset and the switch pedestal). When clk falls the switch opens first, phi_int rises after the non-overlap gap, and the sensor driver raises the excitation by 0.2 V 50 ns after the clock edge, which injects 0.4 pC and steps the output down by 0.4 V. When clk rises phi_int falls first and the ADC samples. phi_rst rises at least 2 ns later at every corner, so the ADC's aperture delay, from the fall of phi_int at its pin to the opening of its sampling switch, must stay below 2 ns. The sensor driver must be timed from clk, never from phi_int, and must hold its level until the reset switch has closed. The benches return the excitation to zero 1 us after the clock rise. rst_n low holds the reset phase whatever clk does.
+The clock is 250 kHz with a 50% duty cycle. While clk is high the reset switch shorts out to in, and the output returns to the reset level (vcm plus the OTA offset and the switch pedestal). When clk falls the switch opens first, phi_int rises after the non-overlap gap, and the sensor driver raises the excitation by 0.2 V 50 ns after the clock edge, which injects 0.4 pC and steps the output down by 0.4 V. When clk rises phi_int falls first and the ADC samples. phi_rst rises at least 2 ns later at every corner, so the ADC's aperture delay, from the fall of phi_int at its pin to the opening of its sampling switch, must stay below 2 ns. The sensor driver must be timed from clk, never from phi_int, and must hold its level until the reset switch has closed. The benches return the excitation to zero 1 us after the clock rise. rst_n low holds the reset phase whatever clk does. Release rst_n while clk is high: released while clk is low, it opens a short integrate phase at once, whose sample is not valid.
 
-pd high powers the amplifier down between bursts. The clock generator takes pd in a flip-flop clocked by the reset request, so pd is taken only at the start of a reset phase: an integrate phase in progress runs to its end, and after pd falls a whole reset phase passes before the next integrate phase. In power-down phi_rst is held high and phi_int low, the iref pin is pulled to vss, which turns off the tail and the bias generator, the gates of the OTA and the bias lines are parked at their rails and out is held at vss. A reference left on flows into vss through iref. rst_n low clears the power-down, as at start-up.
+pd high powers the amplifier down between bursts. The clock generator takes pd in a flip-flop clocked by the reset request, so pd is taken only at the start of a reset phase: an integrate phase in progress runs to its end, and after pd falls a whole reset phase passes before the next integrate phase. In power-down phi_rst is held high and phi_int low, the iref pin is pulled to vss, which turns off the tail and the bias generator, the gates of the OTA and the bias lines are parked at their rails and out is held at vss. A reference left on flows into vss through iref; it can be switched off from the rising edge of clk that takes pd and must be on again by the time pd falls, since switched off with pd in an integrate phase it spoils that phase's sample. rst_n low clears the power-down, as at start-up.
 
 ## Results
 
